@@ -1,0 +1,44 @@
+# ---------------------------------------------------------------------------
+# Makefile   Build, sign off and test the Nyara primitives
+# ---------------------------------------------------------------------------
+
+PYTHON3  ?= python3.11
+VENV     := .venv
+PY       := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
+BUILD    := build
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all views signoff test pytest bench clean
+
+all: views signoff
+
+# environment
+$(VENV)/.done: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# layout, netlist and pin list of every catalogued cell
+views: $(VENV)/.done
+	$(PY) -m nyara.build --out $(BUILD)
+
+# every configuration; the last line of each run is its verdict
+signoff: views
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pytest: $(VENV)/.done
+	$(PY) -m pytest -q
+
+test: pytest
+	$(MAKE) all
+
+# generation time of each primitive size, median of 7 runs
+bench: $(VENV)/.done
+	$(PY) -m nyara.build --out $(BUILD)/bench --bench 7
+
+clean:
+	rm -rf $(BUILD)
