@@ -1,0 +1,25 @@
+# Nyara Review Table
+
+## 1 Findings of the Design Review
+
+Each finding of the design review is listed below by its number, with the test
+or sign-off run that covers it now, or the build step that will. A finding
+marked open has no covering test yet.
+
+| Finding | Subject | Covered by | State |
+|---|---|---|---|
+| O1 | bias cascodes inactive at the planned bias | operating points of natives drawn against shorted, step 5 | open |
+| O2 | quiescent budget and the resistor's temperature coefficient | resistor temperature check and second-stage source sizing, steps 4 to 6 | open |
+| O3 | CI over 60 minutes | README section 3, CI minutes per step on two cores; grows with every step | partly covered |
+| O4 | a ring alone fails LVS | as L3 | partly covered |
+| O5 | native drawn and sized against the wrong facts | tests/test_mos.py test_native_length_window (0.95 um refused); mos_nnvt_w1p0_l0p5_f4_d1 and mos_nnvt_w2p0_l0p9_f2_d0 pass lvs in signoff/primitives.toml; gm/ID tables at step 4 | partly covered |
+| L1 | a deleted comparator ring is invisible | guard-ring check and the detector's tap_ring_deleted entry, steps 9 and 10 | open |
+| L2 | native cascode in triode; its fault cannot fail rejection | bias_saturation row and the shorted-cascode entries, steps 5 and 10 | open |
+| L3 | a ring alone fails LVS | every mos cell in signoff/primitives.toml ties its body only through its own ring and passes lvs; the ring kinds in cells of their own follow at step 2 | partly covered |
+| L4 | offset row and its fault overran CI | trip bench by halvings, step 8 | open |
+| L5 | a perfect rejection prints minus infinity | stepped rejection bench with the shift floored, step 7 | open |
+| B1 | CI did not fit 60 minutes on two cores | README section 3; aggressor timing at step 8 | partly covered |
+| B2 | quiescent row fails at ff_hot with code 7 | sizing budget at both corners, steps 4 and 6 | open |
+| B3 | delay never checked at the lowest current | hand delay in the sizing code against the schematic bench, steps 4 and 6 | open |
+| B4 | build steps too large | the twelve-step build order, taken one step at a time | covered |
+| B5 | small MiM tiles miss the density row | decap bench and the hand figure at cap low, step 2 | open |
