@@ -31,6 +31,12 @@ def um(value_nm):
     return value_nm / NM_PER_UM
 
 
+def size_tag(value_nm):
+    """A size for a cell name: 1000 nm reads 1p0, 350 nm reads 0p35."""
+    whole, frac = divmod(value_nm, NM_PER_UM)
+    return f"{whole}p{str(frac).rjust(3, '0').rstrip('0') or '0'}"
+
+
 @dataclass(frozen=True)
 class Rect:
     x0: int

@@ -4,9 +4,9 @@
 
 from nyara.cell import Cell
 from nyara.devices import lookup
-from nyara.geometry import Rect, bounding, cut_array, snap_down, snap_up, to_nm
+from nyara.geometry import Rect, bounding, cut_array, size_tag, snap_down, snap_up, to_nm
 from nyara.netlist import Instance
-from nyara.primitives.tap_ring import draw_ring
+from nyara.primitives.tap_ring import WELL_RING_MIN, check_ring, draw_deep_nwell, draw_ring
 from nyara.rules import rule
 
 LICON = rule("licon.1")
@@ -26,22 +26,22 @@ THICK_MARK = 185              # hvi around the ring, as the kit's generator draw
 MAX_COLUMNS = 4
 
 
-def fmt(value_nm):
-    whole, frac = divmod(value_nm, 1000)
-    return f"{whole}p{str(frac).rjust(3, '0').rstrip('0') or '0'}"
-
-
 def sd_width(columns):
     """Width of a source or drain region holding `columns` contact columns."""
     return 2 * GATE_TO_LICON + columns * LICON + (columns - 1) * LICON_SPACE
 
 
-def check(device, w, l, fingers, dummies, sd_columns, bus):
+def check(device, w, l, fingers, dummies, sd_columns, bus, ring_width, deep_nwell, well_ring):
     """Refuse bad parameters before anything is drawn; returns nm values."""
     spec = lookup(device)
     w_nm = to_nm(w, "finger width w")
     l_nm = to_nm(l, "gate length l")
     bus_nm = to_nm(bus, "bus width")
+    ring_nm = spec.tap_width if ring_width is None else to_nm(ring_width, "ring width")
+    well_nm = to_nm(well_ring, "n-well ring width")
+    if deep_nwell and spec.polarity != "n":
+        raise ValueError(f"deep_nwell isolates a p-well, so it needs an n-channel device, not {spec.name}")
+    check_ring(spec.tap_kind, ring_nm, deep_nwell, well_nm)
     if w_nm < spec.w_min:
         raise ValueError(f"finger width w = {w} um is below the {spec.w_min / 1000} um "
                          f"minimum of {spec.name}")
@@ -59,37 +59,47 @@ def check(device, w, l, fingers, dummies, sd_columns, bus):
         raise ValueError(f"sd_columns = {sd_columns} is above the {MAX_COLUMNS} columns drawn")
     if bus_nm < M1_WIDTH:
         raise ValueError(f"bus width = {bus} um is below the {M1_WIDTH / 1000} um strap width")
-    return spec, w_nm, l_nm, bus_nm
+    return spec, w_nm, l_nm, bus_nm, ring_nm, well_nm
 
 
-def mos_name(spec, w_nm, l_nm, fingers, dummies, sd_columns=1):
-    name = f"mos_{spec.short}_w{fmt(w_nm)}_l{fmt(l_nm)}_f{fingers}_d{dummies}"
-    return name + (f"_c{sd_columns}" if sd_columns > 1 else "")
+def mos_name(spec, w_nm, l_nm, fingers, dummies, sd_columns=1, ring_nm=None, well_nm=None):
+    """Cell name from the parameters; defaults leave no mark."""
+    name = f"mos_{spec.short}_w{size_tag(w_nm)}_l{size_tag(l_nm)}_f{fingers}_d{dummies}"
+    if sd_columns > 1:
+        name += f"_c{sd_columns}"
+    if ring_nm is not None and ring_nm != spec.tap_width:
+        name += f"_r{size_tag(ring_nm)}"
+    if well_nm is not None:
+        name += "_dnw" if well_nm == WELL_RING_MIN else f"_dnw{size_tag(well_nm)}"
+    return name
 
 
 def mos(device="nfet_01v8_lvt", w=1.0, l=0.35, fingers=2, dummies=1, sd_columns=1,
-        bus=0.4, name=None):
+        bus=0.4, ring_width=None, deep_nwell=False, well_ring=WELL_RING_MIN / 1000, name=None):
     """A multi-finger MOS with met1 source and drain buses and its own tap ring.
 
     w is the finger width and l the gate length, both in um; the netlist gives
-    W as the total width. Ports are D G S B.
+    W as the total width. Ports are D G S B, and NW with deep_nwell, which sets
+    the p-well of an n-channel device in deep n-well under an n-well ring.
     """
-    spec, w_nm, l_nm, bus_nm = check(device, w, l, fingers, dummies, sd_columns, bus)
-    cell = Cell(name or mos_name(spec, w_nm, l_nm, fingers, dummies, sd_columns),
+    spec, w_nm, l_nm, bus_nm, ring_nm, well_nm = check(
+        device, w, l, fingers, dummies, sd_columns, bus, ring_width, deep_nwell, well_ring)
+    well_nm = well_nm if deep_nwell else None
+    cell = Cell(name or mos_name(spec, w_nm, l_nm, fingers, dummies, sd_columns, ring_nm, well_nm),
                 about=f"{spec.name} {fingers} x {w} / {l} um, {dummies} dummies a side")
-    draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm)
-    cell.port_order, cell.instances = mos_netlist(spec, w_nm, l_nm, fingers)
+    draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm, ring_nm, well_nm)
+    cell.port_order, cell.instances = mos_netlist(spec, w_nm, l_nm, fingers, deep_nwell)
     return cell
 
 
-def mos_netlist(spec, w_nm, l_nm, fingers):
+def mos_netlist(spec, w_nm, l_nm, fingers, deep_nwell=False):
     """The intended circuit: one kit device of total width W; dummies are left out."""
     device = Instance("M1", spec.name, ("D", "G", "S", "B"),
                       {"W": w_nm * fingers / 1000, "L": l_nm / 1000, "nf": fingers})
-    return ["D", "G", "S", "B"], [device]
+    return ["D", "G", "S", "B"] + (["NW"] if deep_nwell else []), [device]
 
 
-def draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm):
+def draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm, ring_nm, well_nm=None):
     sd = sd_width(sd_columns)
     pitch = l_nm + sd
     npc = rule("licon.15")
@@ -196,22 +206,25 @@ def draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm):
 
     # body ring around everything drawn so far
     content = cell.bbox(("diff", "poly", "npc", "li1", "met1", "licon", "mcon"))
-    room = rule("m1.2") + M1_SIDE + (spec.tap_width - LICON) // 2
+    room = rule("m1.2") + M1_SIDE + (ring_nm - LICON) // 2
     inner = Rect(snap_down(min(diff_box.x0 - spec.diff_to_tap, content.x0 - room)),
                  snap_down(min(diff_box.y0 - spec.diff_to_tap, content.y0 - room)),
                  snap_up(max(diff_box.x1 + spec.diff_to_tap, content.x1 + room)),
                  snap_up(max(diff_box.y1 + spec.diff_to_tap, content.y1 + room)))
-    ring = draw_ring(cell, inner, spec.tap_kind, spec.tap_width)
+    ring = draw_ring(cell, inner, spec.tap_kind, ring_nm)
     for tie in ties:
         cell.add("li1", Rect(tie.x0, ring.outer.y0, tie.x0 + LICON, tie.y1))
     if spec.well:
         cell.add(spec.well, ring.outer.grow(rule("difftap.10")))
+    well = draw_deep_nwell(cell, ring.outer, well_nm) if well_nm else None
     if spec.thick:
-        cell.add("hvi", ring.outer.grow(THICK_MARK))
+        cell.add("hvi", (well.well_outer if well else ring.outer).grow(THICK_MARK))
 
     # ports on met1
     cell.add_port("D", "inout", "met1", drain_bus)
     cell.add_port("G", "input", "met1", gate_pad)
     cell.add_port("S", "inout", "met1", source_bus)
     cell.add_port("B", "inout", "met1", ring.met1_bottom)
+    if well:
+        cell.add_port("NW", "inout", "met1", well.tap.met1_bottom)
     cell.to_origin()

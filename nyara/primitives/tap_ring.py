@@ -1,16 +1,20 @@
 # ---------------------------------------------------------------------------
-# tap_ring.py   Contacted p-tap and n-tap rings
+# tap_ring.py   Contacted tap rings and the deep n-well option
 # ---------------------------------------------------------------------------
 
 from dataclasses import dataclass
 
-from nyara.geometry import GRID, Rect, cut_array
+from nyara.cell import Cell
+from nyara.geometry import Rect, cut_array, size_tag, snap_down, to_nm
 from nyara.rules import rule
 
 LICON = rule("licon.1")
 MCON = rule("ct.1")
 LI_WIDTH = rule("li.1")
 M1_OVER_MCON = rule("m1.4")
+WELL_RING_MIN = rule("nwell.5a") + rule("nwell.7")
+WELL_GAP = 300                # p-tap ring to the n-well ring; difftap.11 with room for psdm
+KINDS = ("ptap", "ntap")
 
 
 @dataclass(frozen=True)
@@ -21,6 +25,13 @@ class Ring:
     met1_outer: Rect
 
 
+@dataclass(frozen=True)
+class DeepWell:
+    tap: Ring                 # n-tap ring inside the n-well ring
+    well_outer: Rect          # outer edge of the n-well ring
+    dnwell: Rect
+
+
 def sides(inner, outer):
     """Bottom, top, left and right pieces of a ring between two rectangles."""
     return [Rect(outer.x0, outer.y0, outer.x1, inner.y0),
@@ -29,12 +40,24 @@ def sides(inner, outer):
             Rect(inner.x1, inner.y0, outer.x1, inner.y1)]
 
 
+def check_ring(kind, ring_width_nm, deep_nwell=False, well_ring_nm=WELL_RING_MIN):
+    if kind not in KINDS:
+        raise ValueError(f"ring kind '{kind}' is not one of {', '.join(KINDS)}")
+    if ring_width_nm < LICON:
+        raise ValueError(f"ring width {ring_width_nm / 1000} um is too narrow for a contact; "
+                         f"the least is {LICON / 1000} um")
+    if deep_nwell and kind != "ptap":
+        raise ValueError("the deep n-well option isolates a p-well, so it needs a ptap ring")
+    if deep_nwell and well_ring_nm < WELL_RING_MIN:
+        raise ValueError(f"n-well ring width {well_ring_nm / 1000} um would not enclose its p-well; "
+                         f"it must overlap the deep n-well edge by {rule('nwell.5a') / 1000} um "
+                         f"outside and {rule('nwell.7') / 1000} um inside, "
+                         f"{WELL_RING_MIN / 1000} um in all")
+
+
 def draw_ring(cell, inner, kind, width):
     """Draw a contacted tap ring whose tap starts at `inner`; returns its Ring."""
-    if kind not in ("ptap", "ntap"):
-        raise ValueError(f"ring kind '{kind}' is not ptap or ntap")
-    if width < LICON or (width - LICON) % (2 * GRID):
-        raise ValueError(f"ring width {width} nm cannot centre a {LICON} nm contact on the grid")
+    check_ring(kind, width)
     outer = inner.grow(width)
 
     # tap and implant
@@ -45,8 +68,8 @@ def draw_ring(cell, inner, kind, width):
     for piece in sides(inner.grow(-enclosure), outer.grow(enclosure)):
         cell.add(implant, piece)
 
-    # contacts on the centre line
-    inset = (width - LICON) // 2
+    # contacts along the centre lane
+    inset = snap_down((width - LICON) // 2)
     li_outer = outer.grow(-inset)
     li_inner = li_outer.grow(-LI_WIDTH)
     for piece in sides(li_inner, li_outer):
@@ -63,6 +86,18 @@ def draw_ring(cell, inner, kind, width):
     return Ring(inner=inner, outer=outer, met1_bottom=bottom, met1_outer=m1_outer)
 
 
+def draw_deep_nwell(cell, ptap_outer, well_ring):
+    """Isolate the p-well inside `ptap_outer`: deep n-well under an n-well ring with its n-tap."""
+    well_inner = ptap_outer.grow(WELL_GAP)
+    well_outer = well_inner.grow(well_ring)
+    for piece in sides(well_inner, well_outer):
+        cell.add("nwell", piece)
+    dnwell = cell.add("dnwell", well_outer.grow(-rule("nwell.5a")))
+    margin = snap_down((well_ring - LICON) // 2)
+    tap = draw_ring(cell, well_inner.grow(margin), "ntap", LICON)
+    return DeepWell(tap=tap, well_outer=well_outer, dnwell=dnwell)
+
+
 def _cuts(cell, layer, lane_inner, lane_outer, size, space, margin):
     """Cuts along the centre lane of a ring, rows first, then columns between them."""
     for y in (lane_outer.y0, lane_inner.y1):
@@ -71,3 +106,36 @@ def _cuts(cell, layer, lane_inner, lane_outer, size, space, margin):
     for x in (lane_outer.x0, lane_inner.x1):
         for y in cut_array(lane_inner.y0, lane_inner.y1, size, space, space):
             cell.add(layer, Rect(x, y, x + size, y + size))
+
+
+def ring_name(kind, width_nm, height_nm, ring_width_nm, deep_nwell):
+    name = f"tap_ring_{kind}_{size_tag(width_nm)}x{size_tag(height_nm)}_r{size_tag(ring_width_nm)}"
+    return name + ("_dnw" if deep_nwell else "")
+
+
+def tap_ring(kind="ptap", width=2.0, height=2.0, ring_width=0.17, deep_nwell=False,
+             well_ring=1.43, net="B", well_net="NW", name=None):
+    """A contacted tap ring around an opening of width x height um.
+
+    An ntap ring sits in its own n-well. With deep_nwell, a ptap ring sits
+    inside an n-well ring over the deep n-well edge, whose n-tap is well_net.
+    The ring holds no device, so it is signed off around a one-finger mos.
+    """
+    width_nm = to_nm(width, "inner width")
+    height_nm = to_nm(height, "inner height")
+    ring_nm = to_nm(ring_width, "ring width")
+    well_nm = to_nm(well_ring, "n-well ring width")
+    check_ring(kind, ring_nm, deep_nwell, well_nm)
+    if width_nm <= 0 or height_nm <= 0:
+        raise ValueError(f"inner size {width} x {height} um must be positive")
+
+    cell = Cell(name or ring_name(kind, width_nm, height_nm, ring_nm, deep_nwell))
+    ring = draw_ring(cell, Rect(0, 0, width_nm, height_nm), kind, ring_nm)
+    if kind == "ntap":
+        cell.add("nwell", ring.outer.grow(rule("difftap.10")))
+    cell.add_port(net, "inout", "met1", ring.met1_bottom)
+    if deep_nwell:
+        well = draw_deep_nwell(cell, ring.outer, well_nm)
+        cell.add_port(well_net, "inout", "met1", well.tap.met1_bottom)
+    cell.to_origin()
+    return cell

@@ -27,10 +27,21 @@ The parameters are given in microns and must lie on the 5 nm grid.
 | dummies | dummy gates at each end | 0 or more |
 | sd_columns | contact columns in each source and drain | 1 to 4 |
 | bus | width of the met1 source and drain buses | 0.23 um or more |
+| ring_width | width of the body ring's tap | 0.17 um or more |
+| deep_nwell | sets an n-channel device's p-well in deep n-well | n-channel devices only |
+| well_ring | width of the n-well ring over the deep n-well edge | 1.43 um or more |
 
 The ports are D (drain bus, met1), G (gate pad, met1), S (source bus, met1) and
 B (bottom of the met1 ring). The netlist gives one kit device with W as the
 total width, L and nf.
+
+The body ring comes from the tap_ring module, which also draws a ring on its
+own around any opening. A p-tap ring ties a p-well and an n-tap ring sits in
+its own n-well. With the deep n-well option the p-tap ring sits inside an
+n-well ring that overlaps the deep n-well edge by 0.4 um outside and 1.03 um
+inside, and the n-well ring's own n-tap is the port NW. The isolated p-well is
+then tied only through its ring. A ring holds no device, so each ring kind is
+signed off around a one-finger mos whose body ties only through it.
 
 ```python
 from nyara.primitives.mos import mos
