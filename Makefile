@@ -9,7 +9,7 @@ BUILD    := build
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views signoff test pytest bench clean
+.PHONY: all views signoff test pytest bench res-temp clean
 
 all: views signoff
 
@@ -39,6 +39,15 @@ test: pytest
 # generation time of each primitive size, median of 7 runs
 bench: $(VENV)/.done
 	$(PY) -m nyara.build --out $(BUILD)/bench --bench 7
+
+# kit xhigh_po resistance at -40, 27 and 125 C, outside sign-off
+res-temp:
+	@mkdir -p $(BUILD)/probes
+	@for temp in -40 27 125; do \
+	  sed "s|@PDK_ROOT@|$(PDK_ROOT)|; s|@TEMP@|$$temp|g" benches/probes/res_temp.sp \
+	    > $(BUILD)/probes/res_temp_$$temp.sp; \
+	  ngspice -b $(BUILD)/probes/res_temp_$$temp.sp 2>&1 | grep -E '^(temp_c|r_kohm)' || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)
