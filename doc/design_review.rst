@@ -50,10 +50,9 @@ The kit writes the body of sky130_fd_pr__res_xhigh_po as a resistor whose value
 is an expression of its own voltage, and ngspice then drops the model's tc1 and
 tc2. An operating point of sky130_fd_pr__res_xhigh_po_0p35 with l = 10 um at tt,
 run by make res-temp, gave 73.54 kOhm at -40 C, 73.55 kOhm at 27 C and 73.51 kOhm
-at 125 C. The
-model gives tc1 = -2.47e-3 per K and tc2 = 2.7e-6 per K2 about 25 C at the
-nominal 2 kOhm per square, so the body is about 17% higher at -40 C and 22%
-lower at 125 C. The bias current falls by 15% to 27% at ss_cold and rises at
+at 125 C. The model gives tc1 = -2.47e-3 per K and tc2 = 2.7e-6 per K2 about
+25 C at the nominal 2 kOhm per square, so the body is about 17% higher at
+-40 C and 22% lower at 125 C. The bias current falls by 15% to 27% at ss_cold and rises at
 ff_hot by as much, between the weak-inversion and strong-inversion laws. This
 is more than the margin of the plan, which was kept for current only. The
 delay rows and quiescent_current must be repeated at the hot and cold corners,
