@@ -1,0 +1,166 @@
+# ---------------------------------------------------------------------------
+# fingers.py   Gate fingers on one diffusion with dummy islands
+# ---------------------------------------------------------------------------
+
+from nyara.geometry import Rect, bounding, cut_array, snap_down, snap_up
+from nyara.primitives.tap_ring import draw_deep_nwell, draw_ring
+from nyara.rules import rule
+
+LICON = rule("licon.1")
+LICON_SPACE = rule("licon.2")
+MCON = rule("ct.1")
+VIA = rule("via.1a")
+GATE_TO_LICON = 60            # licon.11 plus a grid step
+DIFF_TO_LICON = rule("licon.5c")
+LI_END = rule("li.5")
+M1_SIDE = rule("m1.4")
+M1_END = rule("m1.5")
+M1_WIDTH = MCON + 2 * M1_SIDE
+GATE_ROW = 235                # poly licon beyond the diffusion: licon.9 plus psd.5a
+LVID_OVER_GATE = 100
+THICK_MARK = 185              # hvi around the ring, as the kit's generator draws it
+NPC = rule("licon.15")
+
+# met1 landing of a via1 on a strap: via.4a across, via.5a along
+VIA_LAND_WIDTH = VIA + 2 * 70
+VIA_LAND_HEIGHT = VIA + 2 * rule("via.5a")
+
+
+def sd_width(columns):
+    """Width of a source or drain region holding `columns` contact columns."""
+    return 2 * GATE_TO_LICON + columns * LICON + (columns - 1) * LICON_SPACE
+
+
+class FingerRow:
+    """Fingers 0..n-1 between regions 0..n on one diffusion, with dummy islands.
+
+    Finger k lies between region k and region k + 1. Coordinates are local,
+    with the main diffusion from (0, 0) to (n * pitch + sd, w).
+    """
+
+    def __init__(self, cell, spec, w_nm, l_nm, fingers, dummies, sd_columns=1):
+        self.cell, self.spec = cell, spec
+        self.w, self.l = w_nm, l_nm
+        self.fingers, self.dummies = fingers, dummies
+        self.sd_columns = sd_columns
+        self.sd = sd_width(sd_columns)
+        self.pitch = l_nm + self.sd
+
+        # diffusion islands: left dummies, the device, right dummies
+        self.main = Rect(0, 0, fingers * self.pitch + self.sd, w_nm)
+        self.dummy_islands = []
+        if dummies:
+            span = dummies * self.pitch + self.sd
+            space = spec.diff_space
+            self.dummy_islands = [Rect(-space - span, 0, -space, w_nm),
+                                  Rect(self.main.x1 + space, 0, self.main.x1 + space + span, w_nm)]
+        self.islands = [self.main] + self.dummy_islands
+        for island in self.islands:
+            cell.add("diff", island)
+
+        # contact rows shared by every source and drain region
+        self.licon_y = cut_array(0, w_nm, LICON, LICON_SPACE, DIFF_TO_LICON)
+        self.li_y0 = self.licon_y[0] - LI_END
+        self.li_y1 = self.licon_y[-1] + LICON + LI_END
+        self.mcon_y = cut_array(self.li_y0 + M1_SIDE, self.li_y1 - M1_SIDE, MCON, rule("ct.2"), 0)
+        self.strap_top = self.mcon_y[-1] + MCON + M1_END
+        self.strap_bottom = self.mcon_y[0] - M1_END
+        self.top_gate_y = w_nm + GATE_ROW
+        self.bottom_gate_y = -GATE_ROW - LICON
+        self.ties = []
+
+    # contacts and gates
+    def region(self, k, island=None, li_bottom=None, li_top=None):
+        """Contacts and li1 of region k; returns the x of its mcon column."""
+        x0 = (island or self.main).x0 + k * self.pitch
+        first = x0 + GATE_TO_LICON
+        for j in range(self.sd_columns):
+            x = first + j * (LICON + LICON_SPACE)
+            for y in self.licon_y:
+                self.cell.add("licon", Rect(x, y, x + LICON, y + LICON))
+        last = first + (self.sd_columns - 1) * (LICON + LICON_SPACE) + LICON
+        self.cell.add("li1", Rect(first, self.li_y0 if li_bottom is None else li_bottom,
+                                  last, self.li_y1 if li_top is None else li_top))
+        return x0 + self.sd // 2 - MCON // 2
+
+    def mcons(self, x):
+        for y in self.mcon_y:
+            self.cell.add("mcon", Rect(x, y, x + MCON, y + MCON))
+
+    def gate(self, k, below, island=None):
+        """Poly of finger k with its contact head above (or below); returns the head's x."""
+        x0 = (island or self.main).x0 + k * self.pitch + self.sd
+        lx = x0 + snap_down((self.l - LICON) // 2)
+        if below:
+            ly = self.bottom_gate_y
+            self.cell.add("poly", Rect(x0, ly - rule("licon.8a"), x0 + self.l,
+                                       self.w + rule("poly.8")))
+        else:
+            ly = self.top_gate_y
+            self.cell.add("poly", Rect(x0, -rule("poly.8"), x0 + self.l,
+                                       ly + LICON + rule("licon.8a")))
+        self.cell.add("licon", Rect(lx, ly, lx + LICON, ly + LICON))
+        return lx
+
+    def gate_row(self, heads, below):
+        """npc over a row of gate heads; returns the row's li1 bottom y."""
+        y = self.bottom_gate_y if below else self.top_gate_y
+        self.cell.add("npc", Rect(min(heads) - NPC, y - NPC, max(heads) + LICON + NPC,
+                                  y + LICON + NPC))
+        return y
+
+    def via_landing(self, x, y):
+        """A via1 centred on the mcon column x at height y, with its met1 landing."""
+        cx = x + MCON // 2
+        self.cell.add("via", Rect(cx - VIA // 2, y, cx - VIA // 2 + VIA, y + VIA))
+        return Rect(cx - VIA_LAND_WIDTH // 2, y - rule("via.5a"),
+                    cx + VIA_LAND_WIDTH // 2, y + VIA + rule("via.5a"))
+
+    # dummies: every terminal on the body, tied in li1 below the diffusion
+    def draw_dummies(self):
+        tie_y = self.bottom_gate_y
+        for island in self.dummy_islands:
+            for k in range(self.dummies + 1):
+                self.region(k, island=island, li_bottom=tie_y)
+            heads = [self.gate(k, below=True, island=island) for k in range(self.dummies)]
+            self.gate_row(heads, below=True)
+            tie = Rect(island.x0 + GATE_TO_LICON, tie_y, island.x1 - GATE_TO_LICON, tie_y + LICON)
+            self.cell.add("li1", tie)
+            self.ties.append(tie)
+
+    # threshold, oxide and implant marks
+    def draw_marks(self):
+        spec, cell = self.spec, self.cell
+        diff_box = bounding(self.islands)
+        gate_box = Rect(diff_box.x0 + self.sd, 0, diff_box.x1 - self.sd, self.w)
+        cell.add(spec.implant, diff_box.grow(rule("nsd.5a")))
+        if "lvtn" in spec.marks:
+            cell.add("lvtn", gate_box.grow(rule("lvtn.4b")))
+        if "lvid" in spec.marks:
+            for island in self.islands:
+                for k in range((island.width - self.sd) // self.pitch):
+                    x0 = island.x0 + k * self.pitch + self.sd
+                    cell.add("lvid", Rect(x0 - LVID_OVER_GATE, -LVID_OVER_GATE,
+                                          x0 + self.l + LVID_OVER_GATE, self.w + LVID_OVER_GATE))
+        if "hvntm" in spec.marks:
+            cell.add("hvntm", diff_box.grow(rule("hvntm.3")))
+
+    # body ring around everything drawn so far
+    def draw_ring(self, ring_nm, well_nm=None):
+        spec, cell = self.spec, self.cell
+        diff_box = bounding(self.islands)
+        content = cell.bbox(("diff", "poly", "npc", "li1", "met1", "licon", "mcon"))
+        room = rule("m1.2") + M1_SIDE + (ring_nm - LICON) // 2
+        inner = Rect(snap_down(min(diff_box.x0 - spec.diff_to_tap, content.x0 - room)),
+                     snap_down(min(diff_box.y0 - spec.diff_to_tap, content.y0 - room)),
+                     snap_up(max(diff_box.x1 + spec.diff_to_tap, content.x1 + room)),
+                     snap_up(max(diff_box.y1 + spec.diff_to_tap, content.y1 + room)))
+        ring = draw_ring(cell, inner, spec.tap_kind, ring_nm)
+        for tie in self.ties:
+            cell.add("li1", Rect(tie.x0, ring.outer.y0, tie.x0 + LICON, tie.y1))
+        if spec.well:
+            cell.add(spec.well, ring.outer.grow(rule("difftap.10")))
+        well = draw_deep_nwell(cell, ring.outer, well_nm) if well_nm else None
+        if spec.thick:
+            cell.add("hvi", (well.well_outer if well else ring.outer).grow(THICK_MARK))
+        return ring, well
