@@ -2,6 +2,8 @@
 # catalog.py   Primitive sizes built by make and signed off
 # ---------------------------------------------------------------------------
 
+from nyara.primitives.diff_pair import diff_pair
+from nyara.primitives.mirror_row import mirror_row
 from nyara.primitives.mos import mos
 
 # Each entry builds one cell; signoff/primitives.toml lists the same names.
@@ -28,6 +30,15 @@ PRIMITIVES = [
     lambda: mos("nfet_01v8_lvt", w=2.0, l=1.0, fingers=1, dummies=0, ring_width=0.29,
                 deep_nwell=True, well_ring=2.0),
     lambda: mos("nfet_03v3_nvt", w=1.0, l=0.5, fingers=1, dummies=0, deep_nwell=True),
+
+    # differential pairs
+    lambda: diff_pair("nfet_01v8_lvt", w=1.0, l=0.5, fingers=2, pattern="ABBA", dummies=1),
+    lambda: diff_pair("pfet_01v8_lvt", w=1.0, l=0.5, fingers=4, pattern="ABBA", dummies=2),
+
+    # mirror rows: reference first
+    lambda: mirror_row("nfet_01v8_lvt", w=1.0, l=1.0, ratios=[2, 1, 2, 4], dummies=1),
+    lambda: mirror_row("pfet_01v8_lvt", w=0.5, l=1.0, ratios=[1, 2, 4], dummies=2),
+    lambda: mirror_row("nfet_01v8_lvt", w=0.42, l=0.5, ratios=[2, 2], dummies=1),
 ]
 
 

@@ -40,6 +40,7 @@ class Cell:
         self.ports = []
         self.instances = []       # netlist.Instance, written apart from geometry
         self.port_order = []
+        self.gates = []           # (device label, gate Rect) for centroid checks
 
     # drawing
     def add(self, layer, rect):
@@ -75,6 +76,7 @@ class Cell:
         self.shapes = [(layer, rect.moved(dx, dy)) for layer, rect in self.shapes]
         self.ports = [Port(p.name, p.direction, p.layer, p.rect.moved(dx, dy)) for p in self.ports]
         self.placements = [Placement(p.cell, p.x + dx, p.y + dy) for p in self.placements]
+        self.gates = [(label, rect.moved(dx, dy)) for label, rect in self.gates]
 
     def to_origin(self):
         """Move the cell so that its bounding box starts at (0, 0)."""

@@ -68,6 +68,7 @@ class FingerRow:
         self.top_gate_y = w_nm + GATE_ROW
         self.bottom_gate_y = -GATE_ROW - LICON
         self.ties = []
+        self.gate_rects = []
 
     # contacts and gates
     def region(self, k, island=None, li_bottom=None, li_top=None):
@@ -90,6 +91,7 @@ class FingerRow:
     def gate(self, k, below, island=None):
         """Poly of finger k with its contact head above (or below); returns the head's x."""
         x0 = (island or self.main).x0 + k * self.pitch + self.sd
+        self.gate_rects.append(Rect(x0, 0, x0 + self.l, self.w))
         lx = x0 + snap_down((self.l - LICON) // 2)
         if below:
             ly = self.bottom_gate_y

@@ -86,11 +86,12 @@ def mos_netlist(spec, w_nm, l_nm, fingers, deep_nwell=False):
 
 
 def draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm, ring_nm,
-             well_nm=None, drain_nets=None):
+             well_nm=None, drain_nets=None, bus_order=None):
     """Draw a multi-finger device; region k is a source for even k, a drain for odd k.
 
     With drain_nets, one net for each drain region, the drains go to stacked
-    met2 buses, one for each net in the order given; otherwise to one met1 bus D.
+    met2 buses, one for each net, lowest first in bus_order; otherwise to one
+    met1 bus D. Returns the gate rectangle of each finger.
     """
     row = FingerRow(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns)
     columns = [row.region(k) for k in range(fingers + 1)]
@@ -98,6 +99,7 @@ def draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm, ring_
         row.mcons(x)
     sources, drains = columns[0::2], columns[1::2]
     heads = [row.gate(k, below=False) for k in range(fingers)]
+    finger_gates = list(row.gate_rects)
 
     # gate row: li bar and a met1 pad over the first source
     gate_y = row.gate_row(heads, below=False)
@@ -130,7 +132,7 @@ def draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm, ring_
         height = max(bus_nm, VIA_LAND_HEIGHT)
         x0 = drains[0] + MCON // 2 - VIA_LAND_WIDTH // 2
         x1 = drains[-1] + MCON // 2 + VIA_LAND_WIDTH // 2
-        for j, net in enumerate(dict.fromkeys(drain_nets)):
+        for j, net in enumerate(bus_order or dict.fromkeys(drain_nets)):
             y0 = drain_y0 + j * (height + STACK_GAP)
             buses[net] = Rect(x0, y0, x1, y0 + height)
             cell.add("met2", buses[net])
@@ -153,4 +155,6 @@ def draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm, ring_
     cell.add_port("B", "inout", "met1", ring.met1_bottom)
     if well:
         cell.add_port("NW", "inout", "met1", well.tap.met1_bottom)
+    box = cell.bbox()
     cell.to_origin()
+    return [rect.moved(-box.x0, -box.y0) for rect in finger_gates]

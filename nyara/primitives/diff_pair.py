@@ -1,0 +1,158 @@
+# ---------------------------------------------------------------------------
+# diff_pair.py   Common-centroid differential pair with dummies
+# ---------------------------------------------------------------------------
+
+from nyara.cell import Cell
+from nyara.geometry import Rect, size_tag, snap_down
+from nyara.netlist import Instance
+from nyara.primitives.fingers import (LICON, M1_SIDE, MCON, VIA, VIA_LAND_HEIGHT,
+                                      VIA_LAND_WIDTH, FingerRow)
+from nyara.primitives.mos import check
+from nyara.primitives.tap_ring import WELL_RING_MIN
+from nyara.rules import rule
+
+# pattern name: rows, each repeated to fill the fingers
+PATTERNS = {
+    "ABBA": ("ABBA",),
+    "ABBA/BAAB": ("ABBA", "BAAB"),
+}
+STRAP_REACH = 50              # source straps beyond the diffusion, under m1.2 from the gate pads
+BUS_GAP = 200                 # drain buses beyond the gate bars
+DEVICES = {"A": ("D1", "G1"), "B": ("D2", "G2")}
+
+
+def check_pattern(pattern, fingers):
+    if pattern not in PATTERNS:
+        raise ValueError(f"pattern '{pattern}' is not one of {', '.join(PATTERNS)}")
+    rows = PATTERNS[pattern]
+    per_row = len(rows[0]) // 2 * len(rows)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < per_row \
+            or fingers % per_row:
+        raise ValueError(f"fingers = {fingers!r} per side does not fit pattern {pattern}, "
+                         f"which needs a multiple of {per_row}")
+    return [row * (fingers // per_row) for row in rows]
+
+
+def regions(sequence):
+    """Net of each region of a finger sequence: drains at the ends, sources between devices."""
+    nets = []
+    for k in range(len(sequence) + 1):
+        if k % 2:
+            nets.append("S")
+            continue
+        sides = {sequence[i] for i in (k - 1, k) if 0 <= i < len(sequence)}
+        if len(sides) != 1:
+            raise ValueError(f"finger order {sequence} puts a drain between two devices")
+        nets.append(DEVICES[sides.pop()][0])
+    return nets
+
+
+def pair_name(spec, w_nm, l_nm, fingers, pattern, dummies):
+    tag = pattern.replace("/", "_").lower()
+    return f"pair_{spec.short}_w{size_tag(w_nm)}_l{size_tag(l_nm)}_f{fingers}_{tag}_d{dummies}"
+
+
+def diff_pair(device="nfet_01v8_lvt", w=1.0, l=0.5, fingers=2, pattern="ABBA", dummies=1,
+              sd_columns=1, bus=0.4, ring_width=None, deep_nwell=False,
+              well_ring=WELL_RING_MIN / 1000, name=None):
+    """Devices A and B of `fingers` fingers each, in a common-centroid order.
+
+    A drains to D1 with gate G1, B to D2 with gate G2, both sources on S.
+    Pattern ABBA is one row; ABBA/BAAB is ABBA over BAAB.
+    """
+    spec, w_nm, l_nm, bus_nm, ring_nm, well_nm = check(
+        device, w, l, 2 * fingers if isinstance(fingers, int) else fingers, dummies, sd_columns,
+        bus, ring_width, deep_nwell, well_ring)
+    if spec.thick:
+        raise ValueError(f"device {spec.name} is not drawn as a pair; use an lvt device")
+    rows = check_pattern(pattern, fingers)
+    cell = Cell(name or pair_name(spec, w_nm, l_nm, fingers, pattern, dummies),
+                about=f"{spec.name} pair, {fingers} fingers a side, {pattern}")
+    if len(rows) != 1:
+        raise ValueError("two-row pairs are drawn by diff_pair_rows")
+    row, nets = draw_pair_row(cell, spec, w_nm, l_nm, rows[0], dummies, sd_columns, bus_nm)
+
+    row.draw_dummies()
+    row.draw_marks()
+    ring, well = row.draw_ring(ring_nm, well_nm if deep_nwell else None)
+    for net in ("D1", "D2", "G1", "G2", "S"):
+        layer = "met1" if net.startswith("D") else "met2"
+        cell.add_port(net, "input" if net.startswith("G") else "inout", layer, nets[net])
+    cell.add_port("B", "inout", "met1", ring.met1_bottom)
+    if well:
+        cell.add_port("NW", "inout", "met1", well.tap.met1_bottom)
+    box = cell.bbox()
+    cell.gates = [(label, rect.moved(-box.x0, -box.y0))
+                  for label, rect in zip(rows[0], row.gate_rects)]
+    cell.to_origin()
+    cell.port_order, cell.instances = pair_netlist(spec, w_nm, l_nm, fingers, deep_nwell)
+    return cell
+
+
+def pair_netlist(spec, w_nm, l_nm, fingers, deep_nwell=False):
+    """Two kit devices of `fingers` fingers each; dummies are left out."""
+    size = {"W": w_nm * fingers / 1000, "L": l_nm / 1000, "nf": fingers}
+    instances = [Instance("MA", spec.name, ("D1", "G1", "S", "B"), dict(size)),
+                 Instance("MB", spec.name, ("D2", "G2", "S", "B"), dict(size))]
+    ports = ["D1", "D2", "G1", "G2", "S", "B"]
+    return ports + (["NW"] if deep_nwell else []), instances
+
+
+def draw_pair_row(cell, spec, w_nm, l_nm, sequence, dummies, sd_columns, bus_nm):
+    """One row of the pair; returns the FingerRow and the rectangle of each net's strap."""
+    row = FingerRow(cell, spec, w_nm, l_nm, len(sequence), dummies, sd_columns)
+    nets = regions(sequence)
+    columns = [row.region(k) for k in range(len(nets))]
+    for x in columns:
+        row.mcons(x)
+    heads = {"A": [], "B": []}
+    for k, label in enumerate(sequence):
+        heads[label].append(row.gate(k, below=(label == "B")))
+    sources = [x for x, net in zip(columns, nets) if net == "S"]
+
+    # gate rows: li bar over the heads, met1 pads over the sources, a met2 bar
+    bars = {}
+    for label, below in (("A", False), ("B", True)):
+        y = row.gate_row(heads[label], below)
+        x0 = min(heads[label] + sources)
+        x1 = max(heads[label] + sources) + LICON
+        cell.add("li1", Rect(x0 - rule("li.5"), y, x1 + rule("li.5"), y + LICON))
+        pad_y0 = y - M1_SIDE if not below else y + LICON + M1_SIDE - VIA_LAND_HEIGHT
+        for x in sources:
+            cell.add("mcon", Rect(x, y, x + MCON, y + MCON))
+            land = row.via_landing(x, pad_y0 + rule("via.5a"))
+            cell.add("met1", land)
+        bar = Rect(x0 - VIA_LAND_WIDTH, pad_y0, x1 + VIA_LAND_WIDTH, pad_y0 + VIA_LAND_HEIGHT)
+        cell.add("met2", bar)
+        bars[DEVICES[label][1]] = bar
+
+    # sources: straps over the diffusion to a met2 bar across its middle
+    middle = snap_down(w_nm // 2) - VIA // 2
+    for x in sources:
+        cell.add("met1", Rect(x + MCON // 2 - VIA_LAND_WIDTH // 2, -STRAP_REACH,
+                              x + MCON // 2 + VIA_LAND_WIDTH // 2, w_nm + STRAP_REACH))
+        row.via_landing(x, middle)
+    source_bar = Rect(min(sources) - VIA_LAND_WIDTH, middle - rule("via.5a"),
+                      max(sources) + MCON + VIA_LAND_WIDTH, middle + VIA + rule("via.5a"))
+    cell.add("met2", source_bar)
+
+    # drains: D1 up past the A gate bar, D2 down past the B gate bar
+    top = bars["G1"].y1 + BUS_GAP
+    bottom = bars["G2"].y0 - BUS_GAP
+    drains = {"D1": [], "D2": []}
+    for x, net in zip(columns, nets):
+        if net != "S":
+            drains[net].append(x)
+    buses = {}
+    for net, xs in drains.items():
+        x0, x1 = min(xs) - M1_SIDE, max(xs) + MCON + M1_SIDE
+        buses[net] = (Rect(x0, top, x1, top + bus_nm) if net == "D1"
+                      else Rect(x0, bottom - bus_nm, x1, bottom))
+        cell.add("met1", buses[net])
+        for x in xs:
+            if net == "D1":
+                cell.add("met1", Rect(x - M1_SIDE, row.strap_bottom, x + MCON + M1_SIDE, top))
+            else:
+                cell.add("met1", Rect(x - M1_SIDE, bottom, x + MCON + M1_SIDE, row.strap_top))
+
+    return row, {**buses, **bars, "S": source_bar}
