@@ -2,6 +2,7 @@
 # catalog.py   Primitive sizes built by make and signed off
 # ---------------------------------------------------------------------------
 
+from nyara.primitives.mim_decap import mim_decap
 from nyara.primitives.mos import mos
 
 # Each entry builds one cell; signoff/primitives.toml lists the same names.
@@ -14,6 +15,9 @@ PRIMITIVES = [
     lambda: mos("pfet_01v8_lvt", w=2.0, l=1.0, fingers=2, dummies=2),
     lambda: mos("nfet_03v3_nvt", w=1.0, l=0.5, fingers=4, dummies=1),
     lambda: mos("nfet_03v3_nvt", w=2.0, l=0.9, fingers=2, dummies=0),
+    lambda: mim_decap(width=8.0, length=8.0),
+    lambda: mim_decap(width=10.0, length=16.0),
+    lambda: mim_decap(width=8.0, length=8.0, columns=2, rows=2),
 ]
 
 

@@ -31,6 +31,12 @@ def um(value_nm):
     return value_nm / NM_PER_UM
 
 
+def um_text(value_nm):
+    """A length for cell names: 8000 nm is 8p0, 10250 nm is 10p25."""
+    whole, frac = divmod(value_nm, NM_PER_UM)
+    return f"{whole}p{str(frac).rjust(3, '0').rstrip('0') or '0'}"
+
+
 @dataclass(frozen=True)
 class Rect:
     x0: int

@@ -115,7 +115,9 @@ RULES = {
     "capm.3":       140,    # met3 enclosure of capm
     "capm.4":       140,    # capm enclosure of via3
     "capm.5":       140,    # capm spacing to via3
-    "capm.11":      500,    # capm spacing to unrelated met3
+    # The KLayout deck asks 0.5 um for capm.11 and Magic's deck 1.34 um;
+    # signoff runs both, so the larger value is kept.
+    "capm.11":      1340,   # capm spacing to unrelated met3
 }
 
 

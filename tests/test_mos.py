@@ -33,7 +33,7 @@ def test_shapes_on_grid(built):
 
 def test_pin_list_complete_on_metal_inside(built):
     out, cells = built
-    for cell in cells:
+    for cell in (c for c in cells if c.name.startswith("mos_")):
         rows = [line.split() for line in (out / "pins" / f"{cell.name}.pins").read_text().splitlines()
                 if line and not line.startswith("#")]
         assert [row[0] for row in rows] == ["D", "G", "S", "B"]
