@@ -9,9 +9,9 @@ BUILD    := build
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views signoff test pytest bench clean
+.PHONY: all views signoff checks decap-hand test pytest bench clean
 
-all: views signoff
+all: views signoff checks
 
 # environment
 $(VENV)/.done: pyproject.toml
@@ -29,6 +29,13 @@ signoff: views
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# own checks, read from the sign-off run just made
+checks: decap-hand
+
+decap-hand: signoff
+	$(PY) -m nyara.checks.decap_hand --config signoff/primitives.toml \
+	  --values $(BUILD)/signoff/primitives/spec/values.csv
 
 pytest: $(VENV)/.done
 	$(PY) -m pytest -q
