@@ -107,3 +107,83 @@ so the ratio falls with current density. The figures below come from
 
 The minimum-length sizes miss 0.95 at ss_cold. The detector's devices carry a
 few microamps, where the drop in the straps is negligible.
+
+## 6 MiM Decap Tile
+
+The decap tile is one sky130_fd_pr__cap_mim_m3_1. The bottom plate is met3
+and fills the tile's boundary, and the capm top plate sits in its centre, so
+the boundary is the plate plus 0.84 um (capm.2a) in each direction. A field of
+via3 covers the whole plate and joins it to a met4 top plate. Tiles placed at
+that pitch merge their met3 into one shared bottom plate. An array is a cell of
+its own that places the tile as references and joins the top plates with one
+met4 sheet.
+
+The parameters are given in microns and must lie on the 5 nm grid.
+
+| Parameter | Meaning | Limit |
+|---|---|---|
+| width, length | capm plate | 8 um to 30 um |
+| columns, rows | tiles in the array | 1 or more |
+
+The lower limit keeps the density row met with margin at cap low, where the
+plate gives only 1.78 fF/um2 and the capm spacing takes a larger share of a
+smaller footprint. The upper limit is that of the kit's own generator.
+
+The ports are listed below. Both are labelled in the top cell of a tile and of
+an array.
+
+| Port | Layer | Shape |
+|---|---|---|
+| TOP | met4 | the top plate, or the sheet over every plate of an array |
+| BOT | met3 | the strip of bottom plate along the lower edge |
+
+The netlist gives the top plate first (`XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1
+W=8 L=8`), and an array repeats one tile instance per tile. Met3 that is not
+part of the tile must keep 1.34 um from capm (capm.11 in Magic's deck), which
+is 0.92 um outside the tile's boundary.
+
+```python
+from nyara.primitives.mim_decap import mim_decap
+
+tile = mim_decap(width=8.0, length=8.0)
+array = mim_decap(width=8.0, length=8.0, columns=2, rows=2)
+```
+
+The density row decap_density asks for 1.4 fF/um2 or more over the whole
+footprint. The decap bench drives the tile's top plate with 1 V of AC at 1 MHz
+and divides the extracted capacitance by the boundary area. The table below
+gives the figures of mim_decap_w8p0_l8p0 (78.1456 um2) from
+`signoff run signoff/primitives.toml`. The temperature does not enter the
+kit's MiM model, so the three temperatures of each process give one figure.
+
+| Corner | Cap setting | Capacitance (fF) | Density (fF/um2) |
+|---|---|---|---|
+| tt, tt_cold, tt_hot | typical | 140.09 | 1.793 |
+| ss_cold, ss_hot | high | 158.84 | 2.033 |
+| ff_cold, ff_hot | low | 122.74 | 1.571 |
+
+The other sizes were measured with `signoff sim signoff/primitives.toml decap`,
+with the deck pointed at each cell in turn.
+
+| Cell | Footprint (um2) | Density at tt (fF/um2) | Density at ff_cold (fF/um2) |
+|---|---|---|---|
+| mim_decap_w8p0_l8p0 | 78.1456 | 1.793 | 1.571 |
+| mim_decap_w10p0_l16p0 | 182.5456 | 1.886 | 1.665 |
+| mim_decap_w8p0_l8p0_2x2 | 312.5824 | 1.789 | 1.567 |
+
+`make` ends with the hand check nyara.checks.decap_hand. It reads the kit's
+sw_cap_mim_ca and sw_cap_mim_dw for each cap setting and computes
+C = ca (W + dw) (L + dw), the kit's model, which has no perimeter term. It
+compares C over the footprint with signoff's figure at tt and at ff_cold, and
+stops if the model's formula in the kit has changed. A figure more than 10%
+from the hand value fails, as does a missing or unreadable input. The
+comparison printed by `make` is given below, with densities in fF/um2.
+
+| Corner | ca (fF/um2) | dw (um) | Hand C (fF) | Hand density | Bench density | Ratio |
+|---|---|---|---|---|---|---|
+| tt | 2.00 | 0.150 | 132.845 | 1.700 | 1.793 | 1.055 |
+| ff_cold | 1.78 | 0.055 | 115.492 | 1.478 | 1.571 | 1.063 |
+
+The extracted figure is 7.2 fF above the hand value at every corner. Magic adds
+6.2 fF of wiring capacitance between the met4 and met3 plates and 1.1 fF from
+the met4 plate to the substrate, which the extracted netlist ties to ground.

@@ -22,4 +22,4 @@ marked open has no covering test yet.
 | B2 | quiescent row fails at ff_hot with code 7 | sizing budget at both corners, steps 4 and 6 | open |
 | B3 | delay never checked at the lowest current | hand delay in the sizing code against the schematic bench, steps 4 and 6 | open |
 | B4 | build steps too large | the twelve-step build order, taken one step at a time | covered |
-| B5 | small MiM tiles miss the density row | decap bench and the hand figure at cap low, step 2 | open |
+| B5 | small MiM tiles miss the density row | plates under 8 um refused (tests/test_mim_decap.py test_plate_minimum); decap_density met at every corner in signoff/primitives.toml, 1.571 fF/um2 at ff_cold and ff_hot; the hand check nyara.checks.decap_hand within 10% at tt and ff_cold; unrelated met3 kept 1.34 um from capm by capm.11 in nyara.rules (test_tile_fills_its_pitch) | covered |
