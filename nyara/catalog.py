@@ -4,6 +4,7 @@
 
 from nyara.primitives.diff_pair import diff_pair
 from nyara.primitives.mirror_row import mirror_row
+from nyara.primitives.mim_decap import mim_decap
 from nyara.primitives.mos import mos
 
 # Each entry builds one cell; signoff/primitives.toml lists the same names.
@@ -39,6 +40,11 @@ PRIMITIVES = [
     lambda: mirror_row("nfet_01v8_lvt", w=1.0, l=1.0, ratios=[2, 1, 2, 4], dummies=1),
     lambda: mirror_row("pfet_01v8_lvt", w=0.5, l=1.0, ratios=[1, 2, 4], dummies=2),
     lambda: mirror_row("nfet_01v8_lvt", w=0.42, l=0.5, ratios=[2, 2], dummies=1),
+
+    # MiM decap tiles and an abutted array
+    lambda: mim_decap(width=8.0, length=8.0),
+    lambda: mim_decap(width=10.0, length=16.0),
+    lambda: mim_decap(width=8.0, length=8.0, columns=2, rows=2),
 ]
 
 
