@@ -9,7 +9,7 @@ BUILD    := build
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views signoff checks decap-hand test pytest bench res-temp clean
+.PHONY: all views signoff checks decap-hand mirror-hand centroid test pytest bench res-temp clean
 
 all: views signoff checks
 
@@ -31,11 +31,18 @@ signoff: views
 	done; exit $$status
 
 # own checks, read from the sign-off run just made
-checks: decap-hand
+checks: decap-hand mirror-hand centroid
 
 decap-hand: signoff
 	$(PY) -m nyara.checks.decap_hand --config signoff/primitives.toml \
 	  --values $(BUILD)/signoff/primitives/spec/values.csv
+
+mirror-hand: signoff
+	$(PY) -m nyara.checks.mirror_hand --config signoff/primitives.toml \
+	  --log $(BUILD)/signoff/primitives/spec/mirror/tt/run.log
+
+centroid: $(VENV)/.done
+	$(PY) -m nyara.checks.centroid
 
 pytest: $(VENV)/.done
 	$(PY) -m pytest -q

@@ -35,6 +35,7 @@ PRIMITIVES = [
     # differential pairs
     lambda: diff_pair("nfet_01v8_lvt", w=1.0, l=0.5, fingers=2, pattern="ABBA", dummies=1),
     lambda: diff_pair("pfet_01v8_lvt", w=1.0, l=0.5, fingers=4, pattern="ABBA", dummies=2),
+    lambda: diff_pair("nfet_01v8_lvt", w=2.0, l=1.0, fingers=4, pattern="ABBA/BAAB", dummies=1),
 
     # mirror rows: reference first
     lambda: mirror_row("nfet_01v8_lvt", w=1.0, l=1.0, ratios=[2, 1, 2, 4], dummies=1),

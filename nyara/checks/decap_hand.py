@@ -4,14 +4,13 @@
 
 import argparse
 import csv
-import math
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-from nyara import catalog
+from nyara.checks.common import (CheckError, catalogued, config_var, parse_number, read_config,
+                                 read_text)
 from nyara.geometry import um
 from nyara.primitives.mim_decap import DEVICE
 
@@ -31,17 +30,6 @@ MODEL_FORMULA = (
     "*sw_mm_cmim/sqrt(wc*lc*mult))}",
     "c1c0c1c={carea}",
 )
-
-
-class CheckError(Exception):
-    pass
-
-
-def read_text(path, what):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise CheckError(f"cannot read {what} {path}: {error.strerror}") from None
 
 
 # ---------------------------------------------------------------------------
@@ -96,47 +84,13 @@ def cap_parameters(combined, cap):
     return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
 
 
-def parse_number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise CheckError(f"{what}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise CheckError(f"{what}: '{text}' is not a finite number")
-    return value
-
-
 # ---------------------------------------------------------------------------
 # Project inputs
 # ---------------------------------------------------------------------------
 
-def read_config(path):
-    try:
-        config = tomllib.loads(read_text(path, "the signoff configuration"))
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{path}: {error}") from None
-    root = Path(path).resolve().parents[1]
-    includes = config.get("include", [])
-    corners = {}
-    for include in [includes] if isinstance(includes, str) else includes:
-        try:
-            limits = tomllib.loads(read_text(root / include, "the limits file"))
-        except tomllib.TOMLDecodeError as error:
-            raise CheckError(f"{include}: {error}") from None
-        for corner in limits.get("corner", []):
-            corners[corner["name"]] = corner.get("cap", "typical")
-    tile = config.get("vars", {}).get("decap_tile")
-    if not tile:
-        raise CheckError(f"{path} names no decap_tile in [vars]")
-    return tile, corners
-
-
-def catalogued(name):
-    for make in catalog.PRIMITIVES:
-        cell = make()
-        if cell.name == name:
-            return cell
-    raise CheckError(f"no catalogued cell is named {name}")
+def read_tile_config(path):
+    config_vars, corners = read_config(path)
+    return config_var(config_vars, "decap_tile", path), corners
 
 
 def read_values(path):
@@ -169,7 +123,7 @@ def compare(config, values_path, corners=None):
     """Rows of the comparison; raises CheckError on the first failure."""
     combined = kit_root()
     check_model(combined)
-    tile_name, caps = read_config(config)
+    tile_name, caps = read_tile_config(config)
     tile = catalogued(tile_name)
     device = tile.instances[0]
     width, length = float(device.params["W"]), float(device.params["L"])

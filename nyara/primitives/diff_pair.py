@@ -3,10 +3,10 @@
 # ---------------------------------------------------------------------------
 
 from nyara.cell import Cell
-from nyara.geometry import Rect, size_tag, snap_down
+from nyara.geometry import Rect, bounding, size_tag, snap_down
 from nyara.netlist import Instance
 from nyara.primitives.fingers import (LICON, M1_SIDE, MCON, VIA, VIA_LAND_HEIGHT,
-                                      VIA_LAND_WIDTH, FingerRow)
+                                      VIA_LAND_WIDTH, FingerRow, body_ring)
 from nyara.primitives.mos import check
 from nyara.primitives.tap_ring import WELL_RING_MIN
 from nyara.rules import rule
@@ -19,6 +19,7 @@ PATTERNS = {
 STRAP_REACH = 50              # source straps beyond the diffusion, under m1.2 from the gate pads
 BUS_GAP = 200                 # drain buses beyond the gate bars
 DEVICES = {"A": ("D1", "G1"), "B": ("D2", "G2")}
+VIA2 = rule("via2.1a")
 
 
 def check_pattern(pattern, fingers):
@@ -68,25 +69,92 @@ def diff_pair(device="nfet_01v8_lvt", w=1.0, l=0.5, fingers=2, pattern="ABBA", d
     rows = check_pattern(pattern, fingers)
     cell = Cell(name or pair_name(spec, w_nm, l_nm, fingers, pattern, dummies),
                 about=f"{spec.name} pair, {fingers} fingers a side, {pattern}")
-    if len(rows) != 1:
-        raise ValueError("two-row pairs are drawn by diff_pair_rows")
-    row, nets = draw_pair_row(cell, spec, w_nm, l_nm, rows[0], dummies, sd_columns, bus_nm)
+    draw = draw_one_row if len(rows) == 1 else draw_two_rows
+    nets, gates, diff_box, ties_down, ties_up = draw(cell, spec, w_nm, l_nm, rows, dummies,
+                                                     sd_columns, bus_nm)
 
-    row.draw_dummies()
-    row.draw_marks()
-    ring, well = row.draw_ring(ring_nm, well_nm if deep_nwell else None)
+    ring, well = body_ring(cell, spec, diff_box, ring_nm, well_nm if deep_nwell else None)
+    for tie in ties_down:
+        cell.add("li1", Rect(tie.x0, ring.outer.y0, tie.x0 + LICON, tie.y1))
+    for tie in ties_up:
+        cell.add("li1", Rect(tie.x0, tie.y0, tie.x0 + LICON, ring.outer.y1))
     for net in ("D1", "D2", "G1", "G2", "S"):
-        layer = "met1" if net.startswith("D") else "met2"
-        cell.add_port(net, "input" if net.startswith("G") else "inout", layer, nets[net])
+        layer, rect = nets[net]
+        cell.add_port(net, "input" if net.startswith("G") else "inout", layer, rect)
     cell.add_port("B", "inout", "met1", ring.met1_bottom)
     if well:
         cell.add_port("NW", "inout", "met1", well.tap.met1_bottom)
     box = cell.bbox()
-    cell.gates = [(label, rect.moved(-box.x0, -box.y0))
-                  for label, rect in zip(rows[0], row.gate_rects)]
+    cell.gates = [(label, rect.moved(-box.x0, -box.y0)) for label, rect in gates]
     cell.to_origin()
     cell.port_order, cell.instances = pair_netlist(spec, w_nm, l_nm, fingers, deep_nwell)
     return cell
+
+
+def draw_one_row(cell, spec, w_nm, l_nm, rows, dummies, sd_columns, bus_nm):
+    row, straps = draw_pair_row(cell, spec, w_nm, l_nm, rows[0], dummies, sd_columns, bus_nm)
+    row.draw_dummies()
+    row.draw_marks()
+    nets = {net: ("met1" if net.startswith("D") else "met2", rect) for net, rect in straps.items()}
+    gates = list(zip(rows[0], row.gate_rects))
+    return nets, gates, bounding(row.islands), row.ties, []
+
+
+def draw_two_rows(cell, spec, w_nm, l_nm, rows, dummies, sd_columns, bus_nm):
+    """ABBA below, BAAB mirrored above it; the rows share the D1 bus between them."""
+    lower, low = draw_pair_row(cell, spec, w_nm, l_nm, rows[0], dummies, sd_columns, bus_nm)
+    lower.draw_dummies()
+    lower.draw_marks()
+
+    # upper row drawn apart, then mirrored onto the lower row's D1 bus
+    scratch = Cell(cell.name + "_upper")
+    upper, high = draw_pair_row(scratch, spec, w_nm, l_nm, rows[1], dummies, sd_columns, bus_nm)
+    upper.draw_dummies()
+    upper.draw_marks()
+    axis = 2 * low["D1"].y0 + bus_nm
+    for layer, rect in scratch.shapes:
+        cell.add(layer, mirror(rect, axis))
+    high = {net: mirror(rect, axis) for net, rect in high.items()}
+
+    # G1 bars joined on met2 at the left, G2 bars at the right
+    space = rule("m2.2")
+    left = min(low["S"].x0, low["G2"].x0) - space - VIA_LAND_WIDTH
+    right = max(low["S"].x1, low["G1"].x1) + space + VIA_LAND_WIDTH
+    g1 = Rect(left, low["G1"].y0, left + VIA_LAND_WIDTH, high["G1"].y1)
+    g2 = Rect(right - VIA_LAND_WIDTH, low["G2"].y0, right, high["G2"].y1)
+    for rect in (g1, g2, Rect(left, low["G1"].y0, low["G1"].x0 + VIA_LAND_WIDTH, low["G1"].y1),
+                 Rect(left, high["G1"].y0, high["G1"].x0 + VIA_LAND_WIDTH, high["G1"].y1),
+                 Rect(low["G2"].x1 - VIA_LAND_WIDTH, low["G2"].y0, right, low["G2"].y1),
+                 Rect(high["G2"].x1 - VIA_LAND_WIDTH, high["G2"].y0, right, high["G2"].y1)):
+        cell.add("met2", rect)
+
+    # D2 buses joined on met1 beyond the right end of the D1 bus
+    d2_x0 = max(low["D1"].x1, low["D2"].x1) + rule("m1.2") + STRAP_REACH
+    d2 = Rect(d2_x0, low["D2"].y0, d2_x0 + bus_nm, high["D2"].y1)
+    for rect in (d2, Rect(low["D2"].x0, low["D2"].y0, d2.x1, low["D2"].y1),
+                 Rect(high["D2"].x0, high["D2"].y0, d2.x1, high["D2"].y1)):
+        cell.add("met1", rect)
+
+    # S bars joined on met3 through via2 at their left ends
+    x = low["S"].x0 + rule("via2.5")
+    cuts = [bar.y0 + (bar.height - VIA2) // 2 for bar in (low["S"], high["S"])]
+    for y in cuts:
+        cell.add("via2", Rect(x, y, x + VIA2, y + VIA2))
+    s = Rect(x - rule("m3.4"), cuts[0] - rule("m3.4"), x + VIA2 + rule("m3.4"),
+             cuts[1] + VIA2 + rule("m3.4"))
+    cell.add("met3", s)
+
+    nets = {"D1": ("met1", low["D1"]), "D2": ("met1", d2), "G1": ("met2", g1),
+            "G2": ("met2", g2), "S": ("met3", s)}
+    gates = list(zip(rows[0], lower.gate_rects)) + \
+        [(label, mirror(rect, axis)) for label, rect in zip(rows[1], upper.gate_rects)]
+    diff_box = bounding(lower.islands + [mirror(island, axis) for island in upper.islands])
+    return nets, gates, diff_box, lower.ties, [mirror(tie, axis) for tie in upper.ties]
+
+
+def mirror(rect, axis):
+    """The rectangle mirrored about the horizontal line y = axis / 2."""
+    return Rect(rect.x0, axis - rect.y1, rect.x1, axis - rect.y0)
 
 
 def pair_netlist(spec, w_nm, l_nm, fingers, deep_nwell=False):

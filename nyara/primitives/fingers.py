@@ -149,20 +149,24 @@ class FingerRow:
 
     # body ring around everything drawn so far
     def draw_ring(self, ring_nm, well_nm=None):
-        spec, cell = self.spec, self.cell
-        diff_box = bounding(self.islands)
-        content = cell.bbox(("diff", "poly", "npc", "li1", "met1", "licon", "mcon"))
-        room = rule("m1.2") + M1_SIDE + (ring_nm - LICON) // 2
-        inner = Rect(snap_down(min(diff_box.x0 - spec.diff_to_tap, content.x0 - room)),
-                     snap_down(min(diff_box.y0 - spec.diff_to_tap, content.y0 - room)),
-                     snap_up(max(diff_box.x1 + spec.diff_to_tap, content.x1 + room)),
-                     snap_up(max(diff_box.y1 + spec.diff_to_tap, content.y1 + room)))
-        ring = draw_ring(cell, inner, spec.tap_kind, ring_nm)
+        ring, well = body_ring(self.cell, self.spec, bounding(self.islands), ring_nm, well_nm)
         for tie in self.ties:
-            cell.add("li1", Rect(tie.x0, ring.outer.y0, tie.x0 + LICON, tie.y1))
-        if spec.well:
-            cell.add(spec.well, ring.outer.grow(rule("difftap.10")))
-        well = draw_deep_nwell(cell, ring.outer, well_nm) if well_nm else None
-        if spec.thick:
-            cell.add("hvi", (well.well_outer if well else ring.outer).grow(THICK_MARK))
+            self.cell.add("li1", Rect(tie.x0, ring.outer.y0, tie.x0 + LICON, tie.y1))
         return ring, well
+
+
+def body_ring(cell, spec, diff_box, ring_nm, well_nm=None):
+    """Tap ring around everything drawn so far, with the well, deep n-well and hvi it needs."""
+    content = cell.bbox(("diff", "poly", "npc", "li1", "met1", "licon", "mcon"))
+    room = rule("m1.2") + M1_SIDE + (ring_nm - LICON) // 2
+    inner = Rect(snap_down(min(diff_box.x0 - spec.diff_to_tap, content.x0 - room)),
+                 snap_down(min(diff_box.y0 - spec.diff_to_tap, content.y0 - room)),
+                 snap_up(max(diff_box.x1 + spec.diff_to_tap, content.x1 + room)),
+                 snap_up(max(diff_box.y1 + spec.diff_to_tap, content.y1 + room)))
+    ring = draw_ring(cell, inner, spec.tap_kind, ring_nm)
+    if spec.well:
+        cell.add(spec.well, ring.outer.grow(rule("difftap.10")))
+    well = draw_deep_nwell(cell, ring.outer, well_nm) if well_nm else None
+    if spec.thick:
+        cell.add("hvi", (well.well_outer if well else ring.outer).grow(THICK_MARK))
+    return ring, well
