@@ -2,8 +2,12 @@
 # test_pair_mirror.py   Differential pair and mirror row: orders and refusals
 # ---------------------------------------------------------------------------
 
+import tomllib
+from pathlib import Path
+
 import pytest
 
+from nyara.catalog import primitives
 from nyara.primitives.diff_pair import diff_pair, regions
 from nyara.primitives.mirror_row import centroid_order, mirror_row
 
@@ -104,13 +108,11 @@ def test_device_limits_apply_to_pairs_and_rows():
 
 
 def test_mirror_bench_names_its_cell():
-    import tomllib
-    from pathlib import Path
     root = Path(__file__).resolve().parents[1]
     config = tomllib.loads((root / "signoff" / "primitives.toml").read_text())
     name = config["vars"]["mirror_cell"]
     deck = (root / "benches" / "mirror.sp").read_text().splitlines()
     dut = next(line.split() for line in deck if line.startswith("Xdut"))
-    cell = next(c for c in __import__("nyara.catalog").catalog.primitives() if c.name == name)
+    cell = next(c for c in primitives() if c.name == name)
     assert dut[-1] == name
     assert len(dut) - 2 == len(cell.port_order)
