@@ -37,7 +37,8 @@ def test_pin_list_complete_on_metal_inside(built):
         rows = [line.split() for line in (out / "pins" / f"{cell.name}.pins").read_text().splitlines()
                 if line and not line.startswith("#")]
         assert [row[0] for row in rows] == cell.port_order
-        assert cell.port_order[:4] == ["D", "G", "S", "B"]
+        if cell.name.startswith("mos_"):
+            assert cell.port_order[:4] == ["D", "G", "S", "B"]
         box = cell.bbox()
         for name, direction, layer, *coords in rows:
             assert layer in layers.METALS

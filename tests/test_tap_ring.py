@@ -53,7 +53,7 @@ def test_deep_nwell_overlaps_its_edge():
 
 
 def test_every_ring_kind_listed_twice_around_one_finger():
-    cells = [c for c in primitives() if "_f1_" in c.name]
+    cells = [c for c in primitives() if c.name.startswith("mos_") and "_f1_" in c.name]
     kinds = {"ptap": 0, "ntap": 0, "dnw": 0}
     for c in cells:
         if "_dnw" in c.name:

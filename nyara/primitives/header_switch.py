@@ -1,0 +1,170 @@
+# ---------------------------------------------------------------------------
+# header_switch.py   Abuttable PMOS header switch segment and its row
+# ---------------------------------------------------------------------------
+
+from nyara.cell import Cell
+from nyara.devices import lookup
+from nyara.geometry import Rect, bounding, cut_array, size_tag, to_nm
+from nyara.netlist import Instance
+from nyara.primitives.mos import mos
+from nyara.rules import rule
+
+DEVICE = lookup("pfet_01v8_lvt")
+PORTS = ("VIN", "VREG", "GATE")
+
+# Magic extracts a contact array as one node at its centre, at 585 Ohm per
+# p-diffusion cut plus 197 Ohm per square of diffusion out to the gate edge, so
+# more columns stop paying after two beside one gate and three between two.
+LONE_COLUMNS = 2
+SHARED_COLUMNS = 3
+
+VIA = rule("via.1a")
+VIA_SPACE = rule("via.2")
+VIA_MARGIN = rule("via.5a")       # met1 and met2 around via, on every side
+VIA2 = rule("via2.1a")
+VIA2_SPACE = rule("via2.2")
+VIA2_MARGIN = rule("via2.5")      # met2 and met3 around via2, on every side
+M1_SPACE = rule("m1.2")
+GATE_PAD = VIA + 2 * VIA_MARGIN
+
+
+def check(w, l, fingers):
+    """Refuse bad parameters before anything is drawn; returns nm values."""
+    w_nm = to_nm(w, "finger width w")
+    l_nm = to_nm(l, "gate length l")
+    if w_nm < DEVICE.w_min:
+        raise ValueError(f"finger width w = {w} um is below the {DEVICE.w_min / 1000} um "
+                         f"minimum of {DEVICE.name}")
+    if l_nm < DEVICE.l_min:
+        raise ValueError(f"gate length l = {l} um is below the {DEVICE.l_min / 1000} um "
+                         f"minimum of {DEVICE.name}")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"fingers = {fingers!r} must be a whole number of at least 1")
+    return w_nm, l_nm
+
+
+def switch_name(w_nm, l_nm, fingers):
+    return f"header_switch_w{size_tag(w_nm)}_l{size_tag(l_nm)}_f{fingers}"
+
+
+def header_switch(w=1.0, l=0.35, fingers=1, name=None):
+    """One header segment: a pfet_01v8_lvt from VIN to VREG in its own n-tap ring.
+
+    w is the finger width and l the gate length in um. The body ring is tied
+    to VIN. VIN runs on met2 and met3 along the bottom and VREG on met2 along
+    the top, each across the whole cell, so segments abut at the cell pitch.
+    """
+    w_nm, l_nm = check(w, l, fingers)
+    cell = Cell(name or switch_name(w_nm, l_nm, fingers),
+                about=f"{DEVICE.name} header segment {fingers} x {w} / {l} um")
+    draw_switch(cell, w_nm, l_nm, fingers)
+    cell.port_order, cell.instances = switch_netlist(w_nm, l_nm, fingers)
+    return cell
+
+
+def switch_netlist(w_nm, l_nm, fingers):
+    """The intended circuit: one kit device, body on VIN."""
+    device = Instance("M1", DEVICE.name, ("VREG", "GATE", "VIN", "VIN"),
+                      {"W": w_nm * fingers / 1000, "L": l_nm / 1000, "nf": fingers})
+    return list(PORTS), [device]
+
+
+def cuts(cell, layer, area, size, space, margin):
+    """A packed array of cuts inside `area`; returns the cuts' bounding box."""
+    drawn = []
+    for y in cut_array(area.y0, area.y1, size, space, margin):
+        for x in cut_array(area.x0, area.x1, size, space, margin):
+            drawn.append(cell.add(layer, Rect(x, y, x + size, y + size)))
+    if not drawn:
+        raise ValueError(f"{cell.name}: no {layer} fits in {area}")
+    return bounding(drawn)
+
+
+def draw_switch(cell, w_nm, l_nm, fingers):
+    columns = LONE_COLUMNS if fingers == 1 else SHARED_COLUMNS
+    core = mos(DEVICE.name, w=w_nm / 1000, l=l_nm / 1000, fingers=fingers, dummies=0,
+               sd_columns=columns)
+    for layer, rect in core.shapes:
+        cell.add(layer, rect)
+    box = core.bbox()
+    source_bus = core.port("S").rect
+    drain_bus = core.port("D").rect
+    gate_pad = core.port("G").rect
+    ring_bottom = core.port("B").rect
+    ring = core.bbox(("met1",))
+    ring_inner = ring.grow(-ring_bottom.height)
+
+    # VIN band: ring bottom and source bus joined in met1, then met2 and met3
+    vin_m1 = cell.add("met1", Rect(ring.x0, ring.y0, ring.x1, source_bus.y1))
+    vin_m3 = Rect(box.x0, vin_m1.y0, box.x1, vin_m1.y1)
+    cell.add("met2", vin_m3)
+    cuts(cell, "via", vin_m1, VIA, VIA_SPACE, VIA_MARGIN)
+
+    # via2 kept over the met1 band, clear of the neighbour's cuts at the edge
+    cuts(cell, "via2", vin_m1, VIA2, VIA2_SPACE, VIA2_MARGIN)
+
+    # VREG band: drain bus widened inside the ring, then met2 to the ring's top
+    vreg_m1 = cell.add("met1", Rect(ring_inner.x0 + M1_SPACE, drain_bus.y0,
+                                    ring_inner.x1 - M1_SPACE, drain_bus.y1))
+    vreg_m2 = Rect(box.x0, drain_bus.y0, box.x1, ring.y1)
+    cuts(cell, "via", vreg_m1, VIA, VIA_SPACE, VIA_MARGIN)
+
+    # gate pad raised for a via up to its met2 pin
+    pad = cell.add("met1", Rect(gate_pad.x0, gate_pad.y0, gate_pad.x1,
+                                gate_pad.y0 + GATE_PAD))
+    via_box = cuts(cell, "via", pad, VIA, VIA_SPACE, VIA_MARGIN)
+    gate_m2 = via_box.grow(VIA_MARGIN)
+
+    # straps reach both cell edges, where the neighbour's continue them
+    cell.add_port("VIN", "power", "met3", vin_m3)
+    cell.add_port("VREG", "output", "met2", vreg_m2)
+    cell.add_port("GATE", "input", "met2", gate_m2)
+    abut_implant(cell, core)
+    cell.to_origin()
+
+
+def abut_implant(cell, core):
+    """Carry the ring's nsdm out to the cell edge at both sides.
+
+    Abutted rings would otherwise leave two nsdm edges 110 nm apart, under the
+    380 nm of nsdm.1, so the implant is drawn to the n-well edge and merges
+    with the neighbour's.
+    """
+    box = core.bbox()
+    implant = core.bbox(("nsdm",))
+    tap = core.bbox(("tap",))
+    cell.add("nsdm", Rect(box.x0, implant.y0, tap.x0, implant.y1))
+    cell.add("nsdm", Rect(tap.x1, implant.y0, box.x1, implant.y1))
+
+
+def row_name(segment, count):
+    return segment.name.replace("header_switch", "header_row", 1) + f"_x{count}"
+
+
+def header_row(segment, count=4, name=None):
+    """`count` segments abutted at the cell pitch, each switched by its own gate.
+
+    GATE0 is the leftmost segment's gate. The VIN and VREG pins lie on the
+    leftmost segment alone, so the row joins its segments only where their
+    straps meet.
+    """
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"count = {count!r} must be a whole number of at least 1")
+    if [port.name for port in segment.ports] != list(PORTS):
+        raise ValueError(f"{segment.name} is not a header segment with ports {', '.join(PORTS)}")
+    cell = Cell(name or row_name(segment, count),
+                about=f"{count} abutted segments of {segment.name}")
+    pitch = segment.bbox().width
+    for k in range(count):
+        cell.place(segment, k * pitch, 0)
+
+    for port in map(segment.port, ("VIN", "VREG")):
+        cell.add_port(port.name, port.direction, port.layer, port.rect)
+    gate = segment.port("GATE")
+    for k in range(count):
+        cell.add_port(f"GATE{k}", gate.direction, gate.layer, gate.rect.moved(k * pitch, 0))
+
+    cell.port_order = ["VIN", "VREG"] + [f"GATE{k}" for k in range(count)]
+    cell.instances = [Instance(f"S{k}", segment.name, ("VIN", "VREG", f"GATE{k}"))
+                      for k in range(count)]
+    return cell

@@ -118,3 +118,88 @@ so the ratio falls with current density. The figures below come from
 
 The minimum-length sizes miss 0.95 at ss_cold. The detector's devices carry a
 few microamps, where the drop in the straps is negligible.
+
+## 6 Header Switch
+
+The header switch segment is a sky130_fd_pr__pfet_01v8_lvt with its source on
+VIN, its drain on VREG and its body tied to VIN through its own n-tap ring.
+Segments abut in a row at the cell pitch, which is the width of the n-well.
+VIN runs along the bottom of the cell on met2 and met3 and VREG along the top
+on met2, each from the left edge to the right edge, so both straps continue
+into the neighbour. The n-tap implant is drawn out to both side edges, where it
+merges with the neighbour's. The ring's met1 joins the source bus, and via
+arrays fill each strap's overlap with the met1 below it.
+
+```python
+from nyara.primitives.header_switch import header_row, header_switch
+
+segment = header_switch(w=1.0, l=0.35, fingers=1)
+row = header_row(segment, 4)      # GATE0 to GATE3, one gate per segment
+```
+
+The parameters are given in microns and must lie on the 5 nm grid.
+
+| Parameter | Meaning | Limit |
+|---|---|---|
+| w | finger width | 0.42 um or more |
+| l | gate length | 0.35 um or more |
+| fingers | gate fingers | 1 or more |
+
+The segment's ports are listed below in subcircuit order. The netlist holds one
+kit device, `XM1 VREG GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt`, with W as the
+total width, L and nf.
+
+| Port | Direction | Layer | Description |
+|---|---|---|---|
+| VIN | power | met3 | supply strap along the bottom, also drawn on met2 |
+| VREG | output | met2 | regulated rail strap along the top |
+| GATE | input | met2 | gate pin between the straps, reached by via2 from met3 |
+
+A row, `header_row(segment, count)`, places the segment as references at the
+pitch. Its ports are VIN, VREG and GATE0 upwards, with GATE0 on the leftmost
+segment, because a digital LDO switches each segment on its own. The VIN and
+VREG pins are drawn over the leftmost segment only, so that LVS of the row
+reaches the other segments through the abutted straps alone. The row's netlist
+instantiates the segment's subcircuit once per segment.
+
+A single finger has two contact columns in its source and its drain. A
+multi-finger segment has three, since each inner region serves two gates.
+
+### 6.1 Drive After Extraction
+
+The stretch row switch_drive compares the extracted current of $switch_cell
+with that of the kit device drawn alone, with the gate at 0 V and 50 mV from
+VIN to VREG. The figures below for $switch_cell come from
+`signoff sim signoff/primitives.toml switch`.
+
+| Corner | 0.9 V | 1.2 V |
+|---|---|---|
+| tt | 0.976 | 0.959 |
+| tt_cold | 0.976 | 0.956 |
+| tt_hot | 0.975 | 0.962 |
+| ss_cold | 0.983 | 0.963 |
+| ss_hot | 0.979 | 0.967 |
+| ff_cold | 0.970 | 0.949 |
+| ff_hot | 0.971 | 0.957 |
+
+The other sizes were run with the same command, with the deck pointed at each
+cell in turn.
+
+| Cell | Worst ratio | Where |
+|---|---|---|
+| header_switch_w1p0_l0p35_f1 ($switch_cell) | 0.949 | ff_cold, 1.2 V |
+| header_switch_w0p42_l0p35_f1 | 0.944 | ff_cold, 1.2 V |
+| header_switch_w1p0_l0p35_f4 | 0.939 | ss_cold, 1.2 V |
+| header_switch_w2p0_l0p5_f1 | 0.961 | ff_cold, 1.2 V |
+
+Magic extracts each source and drain contact array as one node at its centre,
+with 585 Ohm per p-diffusion cut and 197 Ohm per square of diffusion between
+that node and the gate edge. A third column in a region beside one gate adds
+as much diffusion as it saves in contacts, and the drop in a single finger of
+L = 0.35 um stays near 5% of the channel resistance at ff_cold and 1.2 V, where
+that resistance is lowest. A multi-finger segment falls further, because its
+inner regions serve two gates and because the kit model's threshold adjustment
+follows the device's total width while each extracted finger carries only its
+own. The single fingers of L = 0.35 um miss the row at ff_cold and 1.2 V only,
+the four-finger segment misses it at seven of the fourteen points, and the
+segment of L = 0.5 um meets it everywhere.
