@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 from nyara.primitives.diff_pair import diff_pair
+from nyara.primitives.header_switch import header_row, header_switch
 from nyara.primitives.mirror_row import mirror_row
 from nyara.primitives.mim_decap import mim_decap
 from nyara.primitives.mos import mos
@@ -46,6 +47,13 @@ PRIMITIVES = [
     lambda: mim_decap(width=8.0, length=8.0),
     lambda: mim_decap(width=10.0, length=16.0),
     lambda: mim_decap(width=8.0, length=8.0, columns=2, rows=2),
+
+    # header switch segments and an abutted row
+    lambda: header_switch(w=0.42, l=0.35, fingers=1),
+    lambda: header_switch(w=1.0, l=0.35, fingers=1),
+    lambda: header_switch(w=1.0, l=0.35, fingers=4),
+    lambda: header_switch(w=2.0, l=0.5, fingers=1),
+    lambda: header_row(header_switch(w=1.0, l=0.35, fingers=1), 4),
 ]
 
 
