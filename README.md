@@ -10,13 +10,38 @@ VIN from 1.2 V down to 0.9 V.
 
 ## 1 Primitives
 
-The first family is the multi-finger MOS. It draws sky130_fd_pr__nfet_01v8_lvt,
-sky130_fd_pr__pfet_01v8_lvt and the native sky130_fd_pr__nfet_03v3_nvt, with
-the native marked by nsdm, lvtn, hvi and lvid together. Each cell carries its
-own tap ring, which is the body's only tie. Dummies sit on their own diffusion
-islands at both ends with every terminal on the body, so LVS drops them.
+Six families are drawn. Geometry is kept in integer nanometres on the 5 nm
+grid and converted to microns only when GDS is written. Every port is labelled
+on metal in the top cell, the netlist is written from the intended circuit
+apart from the geometry, and no subcircuit of the library's own carries m=.
+The table below lists the families and the sizes signed off in
+signoff/primitives.toml.
 
-The parameters are given in microns and must lie on the 5 nm grid.
+| Family | Module | Signed-off cells |
+|---|---|---|
+| multi-finger MOS | nyara.primitives.mos | 8 sizes of the three devices |
+| tap rings | nyara.primitives.tap_ring | 6 one-finger cells, two of each ring kind |
+| differential pair | nyara.primitives.diff_pair | 3, one of them in two rows |
+| mirror row | nyara.primitives.mirror_row | 3 |
+| MiM decap tile | nyara.primitives.mim_decap | 2 tiles and a 2 x 2 array |
+| header switch | nyara.primitives.header_switch | 4 segments and a row of four |
+
+Every call returns a nyara.Cell, whose write_views writes the GDS, the SPICE
+subcircuit and the pin list (build/pins/CELL.pins, with each port's name,
+direction, layer and rectangle in microns).
+
+### 1.1 Multi-Finger MOS
+
+The MOS draws sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8_lvt and the
+native sky130_fd_pr__nfet_03v3_nvt, with the native marked by nsdm, lvtn, hvi
+and lvid together. Each cell carries its own tap ring, which is the body's only
+tie. Dummies sit on their own diffusion islands at both ends with every
+terminal on the body, so LVS drops them. Sources are strapped down to a met1
+bus and drains up to another, past a gate row contacted on every finger.
+
+The parameters are given in microns and must lie on the 5 nm grid. A value
+past a limit is refused, with the parameter and the limit named, before
+anything is drawn.
 
 | Parameter | Meaning | Limit |
 |---|---|---|
@@ -32,16 +57,8 @@ The parameters are given in microns and must lie on the 5 nm grid.
 | well_ring | width of the n-well ring over the deep n-well edge | 1.43 um or more |
 
 The ports are D (drain bus, met1), G (gate pad, met1), S (source bus, met1) and
-B (bottom of the met1 ring). The netlist gives one kit device with W as the
-total width, L and nf.
-
-The body ring comes from the tap_ring module, which also draws a ring on its
-own around any opening. A p-tap ring ties a p-well and an n-tap ring sits in
-its own n-well. With the deep n-well option the p-tap ring sits inside an
-n-well ring that overlaps the deep n-well edge by 0.4 um outside and 1.03 um
-inside, and the n-well ring's own n-tap is the port NW. The isolated p-well is
-then tied only through its ring. A ring holds no device, so each ring kind is
-signed off around a one-finger mos whose body ties only through it.
+B (bottom of the met1 ring), and NW with deep_nwell. The netlist gives one kit
+device with W as the total width, L and nf.
 
 ```python
 from nyara.primitives.mos import mos
@@ -50,76 +67,69 @@ cell = mos("nfet_01v8_lvt", w=1.0, l=0.35, fingers=4, dummies=1)
 cell.write_views("build")   # build/gds, build/spice, build/pins
 ```
 
-## 2 Building and Testing
+### 1.2 Tap Rings
 
-The project needs the installed sign-off command `signoff`, together with
-Magic, netgen, KLayout, ngspice and the sky130A process kit under $PDK_ROOT.
-`signoff` judges every layout and figure, and only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the list of open items in signoff/pending.
+The tap_ring module draws the body ring of every primitive, and draws a ring on
+its own around any opening. A p-tap ring ties a p-well and an n-tap ring sits
+in its own n-well. With the deep n-well option the p-tap ring sits inside an
+n-well ring that overlaps the deep n-well edge by 0.4 um outside and 1.03 um
+inside, and the n-well ring's own n-tap is the port NW. The isolated p-well is
+then tied only through its ring. A ring narrower than a contact, and an n-well
+ring under 1.43 um that would not enclose its p-well, are refused. A ring holds
+no device, so each ring kind is signed off around a one-finger mos whose body
+ties only through it.
 
-| Command | Does |
-|---|---|
-| `make` | creates .venv, builds every GDS, netlist and pin list into build/, and runs `signoff run` on every configuration in signoff/ |
-| `make test` | runs pytest, then `make` |
-| `make bench` | times the generation of every catalogued cell |
+### 1.3 Differential Pair
 
-Only signoff/primitives.toml exists so far. The detector's configuration,
-signoff/droop_detector.toml, is written with the bias cell.
+The pair holds devices A and B of equal size in a common-centroid order, with
+dummies at both ends of every row and its own ring. Pattern ABBA repeats along
+one row, and ABBA/BAAB sets ABBA under a mirrored BAAB, so that the two rows
+share one D1 bus. Each region of the diffusion is a drain of one device or the
+common source. The A gates are contacted above the row and the B gates below
+it, D1 leaves upward and D2 downward, and the sources meet on a met2 bar across
+the middle of the diffusion, so the wiring of A and B is mirror-symmetric.
 
-## 3 CI Time
-
-CI runs .ci/run, which installs what it uses, calls `make test`, prints the
-open items and fails on a verdict of SIGNOFF FAIL or ERROR. The table below was
-measured on a clean clone with an empty HOME, with every step pinned to two of
-the machine's eight cores by taskset.
-
-| Step | Seconds |
-|---|---|
-| .venv and packages | 19.3 |
-| pytest | 0.5 |
-| views of 8 cells | 0.2 |
-| signoff run signoff/primitives.toml, with 2 faults | 13.4 |
-| whole .ci/run | 39 |
-
-## 4 Generation Time
-
-The table gives the median time to draw a cell and write its three views, over
-7 runs, from `taskset -c 2 make bench` on one core of this machine.
-
-| Cell | Milliseconds |
-|---|---|
-| mos_nlvt_w1p0_l0p35_f4_d1 | 3.8 |
-| mos_nlvt_w1p0_l1p0_f4_d1 | 4.1 |
-| mos_nlvt_w0p42_l0p35_f1_d0 | 2.0 |
-| mos_nlvt_w1p0_l0p35_f4_d1_c2 | 4.5 |
-| mos_plvt_w1p0_l0p35_f4_d1 | 3.7 |
-| mos_plvt_w2p0_l1p0_f2_d2 | 2.7 |
-| mos_nnvt_w1p0_l0p5_f4_d1 | 2.4 |
-| mos_nnvt_w2p0_l0p9_f2_d0 | 1.9 |
-
-## 5 Drive After Extraction
-
-The stretch row mos_drive compares the extracted drain current of $mos_cell
-with that of the kit device drawn alone, with gate and drain at VIN. Magic
-gives each n-diffusion contact 185 Ohm and each p-diffusion contact 585 Ohm,
-so the ratio falls with current density. The figures below come from
-`signoff sim signoff/primitives.toml mos` over all seven corners at 0.9 V and
-1.2 V, with the deck pointed at each cell in turn.
-
-| Cell | Worst ratio | Where |
+| Parameter | Meaning | Limit |
 |---|---|---|
-| mos_nlvt_w1p0_l1p0_f4_d1 ($mos_cell) | 0.970 | ss_cold, 1.2 V |
-| mos_nlvt_w1p0_l0p5_f4_d1 | 0.952 | ss_cold, 1.2 V |
-| mos_nlvt_w1p0_l0p35_f4_d1_c2 | 0.945 | ss_cold, 0.9 V |
-| mos_nlvt_w1p0_l0p35_f4_d1 | 0.940 | ss_cold, 0.9 V |
-| mos_nlvt_w2p0_l0p35_f4_d1 | 0.928 | ss_cold, 1.2 V |
-| mos_nlvt_w0p5_l0p35_f8_d1 | 0.890 | ss_cold, 0.9 V |
+| device | nfet_01v8_lvt or pfet_01v8_lvt | lvt devices only |
+| w, l | finger width and gate length | as for the MOS |
+| fingers | fingers of each device | a multiple of 2 (ABBA) or 4 (ABBA/BAAB) |
+| pattern | ABBA or ABBA/BAAB | these two names |
+| dummies, sd_columns, bus, ring_width, deep_nwell, well_ring | as for the MOS | as for the MOS |
 
-The minimum-length sizes miss 0.95 at ss_cold. The detector's devices carry a
-few microamps, where the drop in the straps is negligible.
+The ports are D1 and D2 (met1), G1 and G2 (met2), S (met2 in one row, met3 in
+two) and B, in the netlist order D1 D2 G1 G2 S B.
 
-## 6 MiM Decap Tile
+```python
+from nyara.primitives.diff_pair import diff_pair
+
+pair = diff_pair("nfet_01v8_lvt", w=2.0, l=1.0, fingers=4, pattern="ABBA/BAAB")
+```
+
+### 1.4 Mirror Row
+
+The mirror row holds a reference and outputs of integer ratios, such as
+2:1:2:4 for a reference of two units and a binary trim. A unit is two fingers
+that share a drain. The units are dealt in mirrored pairs about the centre of
+the row, so that every output shares the reference's centroid, and the one odd
+ratio, if any, takes the centre unit. The gates are common, the sources meet on
+a met1 bus, and each output's drains go to a met2 bus of its own.
+
+| Parameter | Meaning | Limit |
+|---|---|---|
+| ratios | reference first, then the outputs | whole numbers of 1 or more, at least two entries, at most one odd |
+| device, w, l, dummies, sd_columns, bus, ring_width, deep_nwell, well_ring | as for the MOS | as for the MOS |
+
+The ports are G, D0 (the reference), D1 to Dn, S and B, in that order. The
+netlist holds one kit device for each output, of nf = 2 x ratio.
+
+```python
+from nyara.primitives.mirror_row import mirror_row
+
+tail = mirror_row("nfet_01v8_lvt", w=1.0, l=1.0, ratios=[2, 1, 2, 4])
+```
+
+### 1.5 MiM Decap Tile
 
 The decap tile is one sky130_fd_pr__cap_mim_m3_1. The bottom plate is met3
 and fills the tile's boundary, and the capm top plate sits in its centre, so
@@ -198,7 +208,7 @@ comparison printed by `make` is given below, with densities in fF/um2.
 The extracted figure is 7.2 fF above the hand value at every corner. Magic adds
 6.2 fF of wiring capacitance between the met4 and met3 plates and 1.1 fF from
 the met4 plate to the substrate, which the extracted netlist ties to ground.
-## 7 Header Switch
+### 1.6 Header Switch
 
 The header switch segment is a sky130_fd_pr__pfet_01v8_lvt with its source on
 VIN, its drain on VREG and its body tied to VIN through its own n-tap ring.
@@ -244,7 +254,7 @@ instantiates the segment's subcircuit once per segment.
 A single finger has two contact columns in its source and its drain. A
 multi-finger segment has three, since each inner region serves two gates.
 
-### 7.1 Drive After Extraction
+#### Drive after extraction
 
 The stretch row switch_drive compares the extracted current of $switch_cell
 with that of the kit device drawn alone, with the gate at 0 V and 50 mV from
@@ -282,3 +292,125 @@ follows the device's total width while each extracted finger carries only its
 own. The single fingers of L = 0.35 um miss the row at ff_cold and 1.2 V only,
 the four-finger segment misses it at seven of the fourteen points, and the
 segment of L = 0.5 um meets it everywhere.
+
+## 2 Building and Testing
+
+The project needs the installed sign-off command `signoff`, together with
+Magic, netgen, KLayout, ngspice and the sky130A process kit under $PDK_ROOT.
+`signoff` judges every layout and figure, and only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the list of open items in signoff/pending.
+
+| Command | Does |
+|---|---|
+| `make` | creates .venv, builds every GDS, netlist and pin list into build/, runs `signoff run` on every configuration in signoff/, then the own checks |
+| `make test` | runs pytest, then `make` |
+| `make bench` | times the generation of every catalogued cell |
+| `make res-temp` | simulates the kit's xhigh_po resistor at -40 C, 27 C and 125 C |
+
+Only signoff/primitives.toml exists so far. The detector's configuration,
+signoff/droop_detector.toml, is written with the bias cell.
+
+## 3 Own Checks
+
+`make` ends with the checks below, which judge what signoff does not. Each is
+tested in tests/ with hand-made inputs in tests/cases/, including a case just
+past each limit in both directions and missing or garbled input, which must
+fail.
+
+| Check | What it compares | Limit |
+|---|---|---|
+| nyara.checks.decap_hand | the decap bench's density with the kit's area formula by hand, at tt and ff_cold | 10% |
+| nyara.checks.mirror_hand | the mirror bench's output currents at tt with the finger counts drawn for each output, and the bench's printed error with the one they give | 5%, and 0.01 percentage points |
+| nyara.checks.centroid | the area-weighted centroids of each device's drawn gates, in every catalogued pair and mirror row | 5 nm, one grid step |
+
+## 4 Figures After Extraction
+
+The stretch row mos_drive compares the extracted drain current of $mos_cell
+with that of the kit device drawn alone, with gate and drain at VIN. Magic
+gives each n-diffusion contact 185 Ohm and each p-diffusion contact 585 Ohm,
+so the ratio falls with current density. The figures below come from
+`signoff sim signoff/primitives.toml mos` over all seven corners at 0.9 V and
+1.2 V, with the deck and the cell list pointed at each cell in turn.
+
+| Cell | Worst ratio | Where |
+|---|---|---|
+| mos_nlvt_w1p0_l1p0_f4_d1 ($mos_cell) | 0.970 | ss_cold, 1.2 V |
+| mos_nlvt_w1p0_l0p5_f4_d1 | 0.952 | ss_cold, 1.2 V |
+| mos_nlvt_w1p0_l0p35_f4_d1_c2 | 0.945 | ss_cold, 0.9 V |
+| mos_nlvt_w1p0_l0p35_f4_d1 | 0.940 | ss_cold, 0.9 V |
+| mos_nlvt_w2p0_l0p35_f4_d1 | 0.928 | ss_cold, 1.2 V |
+| mos_nlvt_w0p5_l0p35_f8_d1 | 0.890 | ss_cold, 0.9 V |
+
+The minimum-length sizes miss 0.95 at ss_cold. The detector's devices carry a
+few microamps, where the drop in the straps is negligible.
+
+The stretch row mirror_ratio_error holds $mirror_cell, a 2:1:2:4 row of
+nfet_01v8_lvt with 1 um fingers of 1 um length, fed 1 uA a unit, with each
+output held at the reference's drain voltage. The table below gives the worst
+output's error against its drawn ratio, from `signoff run
+signoff/primitives.toml`.
+
+| Corner | Worst error (%) |
+|---|---|
+| tt | 0.0085 |
+| tt_cold | 0.0097 |
+| tt_hot | 0.0071 |
+| ss_cold | 0.0096 |
+| ss_hot | 0.0070 |
+| ff_cold | 0.0098 |
+| ff_hot | 0.0072 |
+
+The decap density is given in section 1.5 and the switch drive in section 1.6.
+
+## 5 CI Time
+
+CI runs .ci/run, which installs what it uses, calls `make test`, prints the
+open items and fails on a verdict of SIGNOFF FAIL or ERROR. The table below was
+measured on a clean clone with an empty HOME, with every step pinned to two of
+the machine's eight cores by taskset. The own checks take about a second after
+the sign-off run they read.
+
+| Step | Seconds |
+|---|---|
+| .venv and packages | 20.6 |
+| pytest, 181 tests | 3.3 |
+| views of 28 cells | 0.2 |
+| signoff run signoff/primitives.toml, 28 cells, 4 benches over 7 corners, 3 faults | 36.8 |
+| whole .ci/run | 55 |
+
+## 6 Generation Time
+
+The table gives the median time to draw a cell and write its three views, over
+7 runs, from `taskset -c 2 make bench` on one core of this machine.
+
+| Cell | Milliseconds |
+|---|---|
+| mos_nlvt_w1p0_l0p35_f4_d1 | 2.8 |
+| mos_nlvt_w1p0_l1p0_f4_d1 | 3.1 |
+| mos_nlvt_w0p42_l0p35_f1_d0 | 1.5 |
+| mos_nlvt_w1p0_l0p35_f4_d1_c2 | 3.1 |
+| mos_plvt_w1p0_l0p35_f4_d1 | 3.6 |
+| mos_plvt_w2p0_l1p0_f2_d2 | 5.6 |
+| mos_nnvt_w1p0_l0p5_f4_d1 | 4.7 |
+| mos_nnvt_w2p0_l0p9_f2_d0 | 3.5 |
+| mos_nlvt_w2p0_l1p0_f1_d0_r0p29 | 2.8 |
+| mos_plvt_w0p42_l0p35_f1_d0 | 2.1 |
+| mos_plvt_w2p0_l1p0_f1_d0_r0p29 | 2.7 |
+| mos_nlvt_w0p42_l0p35_f1_d0_dnw | 3.6 |
+| mos_nlvt_w2p0_l1p0_f1_d0_r0p29_dnw2p0 | 3.2 |
+| mos_nnvt_w1p0_l0p5_f1_d0_dnw | 2.7 |
+| pair_nlvt_w1p0_l0p5_f2_abba_d1 | 2.9 |
+| pair_plvt_w1p0_l0p5_f4_abba_d2 | 4.1 |
+| pair_nlvt_w2p0_l1p0_f4_abba_baab_d1 | 5.8 |
+| mirror_nlvt_w1p0_l1p0_r2x1x2x4_d1 | 9.0 |
+| mirror_plvt_w0p5_l1p0_r1x2x4_d2 | 7.5 |
+| mirror_nlvt_w0p42_l0p5_r2x2_d1 | 3.3 |
+| mim_decap_w8p0_l8p0 | 1.6 |
+| mim_decap_w10p0_l16p0 | 2.9 |
+| mim_decap_w8p0_l8p0_2x2 | 2.7 |
+| header_switch_w0p42_l0p35_f1 | 3.0 |
+| header_switch_w1p0_l0p35_f1 | 3.4 |
+| header_switch_w1p0_l0p35_f4 | 6.4 |
+| header_switch_w2p0_l0p5_f1 | 3.9 |
+| header_row_w1p0_l0p35_f1_x4 | 3.8 |

@@ -9,8 +9,8 @@ marked open has no covering test yet.
 | Finding | Subject | Covered by | State |
 |---|---|---|---|
 | O1 | bias cascodes inactive at the planned bias | operating points of natives drawn against shorted, step 5 | open |
-| O2 | quiescent budget and the resistor's temperature coefficient | resistor temperature check and second-stage source sizing, steps 4 to 6 | open |
-| O3 | CI over 60 minutes | README section 3, CI minutes per step on two cores; grows with every step | partly covered |
+| O2 | quiescent budget and the resistor's temperature coefficient | make res-temp shows the kit's xhigh_po at 73.54, 73.55 and 73.51 kOhm at -40, 27 and 125 C, so ngspice drops its tc1 and tc2 (doc/design_review.rst, case 3); resistor temperature check and second-stage source sizing, steps 4 to 6 | open |
+| O3 | CI over 60 minutes | README section 5, seconds per step on two cores (55 s for the primitives); grows with every step | partly covered |
 | O4 | a ring alone fails LVS | as L3 | covered |
 | O5 | native drawn and sized against the wrong facts | tests/test_mos.py test_native_length_window (0.95 um refused); mos_nnvt_w1p0_l0p5_f4_d1 and mos_nnvt_w2p0_l0p9_f2_d0 pass lvs in signoff/primitives.toml; gm/ID tables at step 4 | partly covered |
 | L1 | a deleted comparator ring is invisible | guard-ring check and the detector's tap_ring_deleted entry, steps 9 and 10 | open |
@@ -18,7 +18,7 @@ marked open has no covering test yet.
 | L3 | a ring alone fails LVS | signoff/primitives.toml lists each ring kind twice around a one-finger mos whose body ties only through it (p-tap, n-tap, p-tap over deep n-well), all passing lvs; the tap_ring_deleted entry removes the ring of the deep n-well cell and fails lvs | covered |
 | L4 | offset row and its fault overran CI | trip bench by halvings, step 8 | open |
 | L5 | a perfect rejection prints minus infinity | stepped rejection bench with the shift floored, step 7 | open |
-| B1 | CI did not fit 60 minutes on two cores | README section 3; aggressor timing at step 8 | partly covered |
+| B1 | CI did not fit 60 minutes on two cores | README section 5; aggressor timing at step 8 | partly covered |
 | B2 | quiescent row fails at ff_hot with code 7 | sizing budget at both corners, steps 4 and 6 | open |
 | B3 | delay never checked at the lowest current | hand delay in the sizing code against the schematic bench, steps 4 and 6 | open |
 | B4 | build steps too large | the twelve-step build order, taken one step at a time | covered |
