@@ -8,7 +8,7 @@ from pathlib import Path
 import gdstk
 
 from nyara import layers
-from nyara.geometry import Rect, bounding, um
+from nyara.geometry import Rect, bounding, snap_down, um
 from nyara.netlist import subckt
 
 DIRECTIONS = ("input", "output", "inout", "power", "ground")
@@ -111,7 +111,7 @@ class Cell:
             cell.add(gdstk.rectangle((um(rect.x0), um(rect.y0)), (um(rect.x1), um(rect.y1)),
                                      layer=number, datatype=datatype))
             number, texttype = layers.label(port.layer)
-            x, y = rect.center
+            x, y = (snap_down(value) for value in rect.center)
             cell.add(gdstk.Label(port.name, (um(x), um(y)), layer=number, texttype=texttype))
         for placement in self.placements:
             child = placement.cell.gds_cells(library, done)

@@ -5,10 +5,8 @@
 import tomllib
 from pathlib import Path
 
-import gdstk
 import pytest
 
-from nyara import layers
 from nyara.catalog import primitives
 from nyara.primitives.header_switch import header_row, header_switch
 from nyara.primitives.mos import mos
@@ -43,53 +41,12 @@ def spans(cell, layer, y):
     return merged
 
 
-def on_grid(x, y):
-    return all(abs(v - round(v)) < 1e-6 and round(v) % 5 == 0 for v in (x, y))
-
-
-# catalog and views
+# catalog
 
 def test_catalog_holds_two_segments_and_a_row_of_four():
     names = [cell.name for cell in primitives()]
     assert sum(name.startswith("header_switch_") for name in names) >= 2
     assert any(name.startswith("header_row_") and name.endswith("_x4") for name in names)
-
-
-def test_every_coordinate_on_grid(built):
-    out, cells = header_cells(built)
-    assert cells
-    for cell in cells:
-        assert all(rect.on_grid() for _, rect in cell.flat_shapes()), cell.name
-        library = gdstk.read_gds(str(out / "gds" / f"{cell.name}.gds"), unit=1e-9)
-        for gds_cell in library.cells:
-            for polygon in gds_cell.polygons:
-                assert all(on_grid(x, y) for x, y in polygon.points), (gds_cell.name, polygon)
-            for item in (*gds_cell.references, *gds_cell.labels):
-                assert on_grid(*item.origin), (gds_cell.name, item.origin)
-
-
-def test_pin_list_complete_on_metal_inside(built):
-    out, cells = header_cells(built)
-    for cell in cells:
-        pins = [line.split() for line in (out / "pins" / f"{cell.name}.pins").read_text().splitlines()
-                if line and not line.startswith("#")]
-        assert [pin[0] for pin in pins] == cell.port_order
-        box = cell.bbox()
-        for name, direction, layer, *coords in pins:
-            assert layer in layers.METALS and layer != "li1"
-            x0, y0, x1, y1 = (round(float(v) * 1000) for v in coords)
-            assert box.x0 <= x0 < x1 <= box.x1 and box.y0 <= y0 < y1 <= box.y1
-            metal = [r for l, r in cell.flat_shapes() if l == layer]
-            assert any(r.x0 <= x0 and r.y0 <= y0 and r.x1 >= x1 and r.y1 >= y1 for r in metal)
-
-
-def test_labels_on_metal_in_top_cell(built):
-    out, cells = header_cells(built)
-    for cell in cells:
-        top = gdstk.read_gds(str(out / "gds" / f"{cell.name}.gds")).top_level()
-        assert [c.name for c in top] == [cell.name]
-        labels = {label.text: (label.layer, label.texttype) for label in top[0].labels}
-        assert labels == {p.name: layers.label(p.layer) for p in cell.ports}
 
 
 # ports and netlist
@@ -114,14 +71,6 @@ def test_row_ports_and_one_device_per_segment():
     body = lines[lines.index(f".subckt {row.name} VIN VREG GATE0 GATE1 GATE2 GATE3") + 1:-1]
     assert body == [f"XS{k} VIN VREG GATE{k} {segment.name}" for k in range(4)]
     assert f".subckt {segment.name} VIN VREG GATE" in lines
-
-
-def test_no_m_on_any_instance(built):
-    _, cells = header_cells(built)
-    for cell in cells:
-        for line in cell.spice().splitlines():
-            if line.startswith("X"):
-                assert not any(word.lower().startswith("m=") for word in line.split()), line
 
 
 def test_row_gates_sit_on_their_own_segments():

@@ -13,14 +13,19 @@ from nyara.catalog import primitives
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def on_grid(x, y):
+    return all(abs(v - round(v)) < 1e-6 and round(v) % 5 == 0 for v in (x, y))
+
+
 def test_every_vertex_on_grid(built):
     out, cells = built
     for cell in cells:
         library = gdstk.read_gds(str(out / "gds" / f"{cell.name}.gds"), unit=1e-9)
-        for polygon in library.top_level()[0].polygons:
-            for x, y in polygon.points:
-                assert round(x) % 5 == 0 and round(y) % 5 == 0, (cell.name, x, y)
-                assert abs(x - round(x)) < 1e-6 and abs(y - round(y)) < 1e-6
+        for gds_cell in library.cells:
+            for polygon in gds_cell.polygons:
+                assert all(on_grid(x, y) for x, y in polygon.points), (gds_cell.name, polygon)
+            for item in (*gds_cell.references, *gds_cell.labels):
+                assert on_grid(*item.origin), (gds_cell.name, item.origin)
 
 
 def test_shapes_on_grid(built):
@@ -47,8 +52,9 @@ def test_pin_list_complete_on_metal_inside(built):
 def test_labels_on_metal_in_top_cell(built):
     out, cells = built
     for cell in cells:
-        top = gdstk.read_gds(str(out / "gds" / f"{cell.name}.gds")).top_level()[0]
-        labels = {label.text: (label.layer, label.texttype) for label in top.labels}
+        top = gdstk.read_gds(str(out / "gds" / f"{cell.name}.gds")).top_level()
+        assert [c.name for c in top] == [cell.name]
+        labels = {label.text: (label.layer, label.texttype) for label in top[0].labels}
         assert labels == {p.name: layers.label(p.layer) for p in cell.ports}
 
 

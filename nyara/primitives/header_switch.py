@@ -4,9 +4,11 @@
 
 from nyara.cell import Cell
 from nyara.devices import lookup
-from nyara.geometry import Rect, bounding, cut_array, size_tag, to_nm
+from nyara.geometry import Rect, bounding, cut_array, size_tag
 from nyara.netlist import Instance
+from nyara.primitives.mos import check as mos_check
 from nyara.primitives.mos import mos
+from nyara.primitives.tap_ring import WELL_RING_MIN
 from nyara.rules import rule
 
 DEVICE = lookup("pfet_01v8_lvt")
@@ -30,16 +32,8 @@ GATE_PAD = VIA + 2 * VIA_MARGIN
 
 def check(w, l, fingers):
     """Refuse bad parameters before anything is drawn; returns nm values."""
-    w_nm = to_nm(w, "finger width w")
-    l_nm = to_nm(l, "gate length l")
-    if w_nm < DEVICE.w_min:
-        raise ValueError(f"finger width w = {w} um is below the {DEVICE.w_min / 1000} um "
-                         f"minimum of {DEVICE.name}")
-    if l_nm < DEVICE.l_min:
-        raise ValueError(f"gate length l = {l} um is below the {DEVICE.l_min / 1000} um "
-                         f"minimum of {DEVICE.name}")
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise ValueError(f"fingers = {fingers!r} must be a whole number of at least 1")
+    _, w_nm, l_nm, *_ = mos_check(DEVICE.name, w, l, fingers, 0, LONE_COLUMNS, 0.4, None,
+                                  False, WELL_RING_MIN / 1000)
     return w_nm, l_nm
 
 
