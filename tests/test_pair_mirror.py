@@ -82,6 +82,11 @@ def test_finger_count_must_fit_the_pattern(pattern, fingers):
         diff_pair(fingers=fingers, pattern=pattern)
 
 
+def test_bad_finger_count_is_named_as_given():
+    with pytest.raises(ValueError, match=r"fingers = -1 must be a whole number"):
+        diff_pair(fingers=-1)
+
+
 def test_finger_counts_that_fit_pass():
     diff_pair(fingers=2, pattern="ABBA")
     diff_pair(fingers=4, pattern="ABBA/BAAB")

@@ -62,8 +62,7 @@ def diff_pair(device="nfet_01v8_lvt", w=1.0, l=0.5, fingers=2, pattern="ABBA", d
     Pattern ABBA is one row; ABBA/BAAB is ABBA over BAAB.
     """
     spec, w_nm, l_nm, bus_nm, ring_nm, well_nm = check(
-        device, w, l, 2 * fingers if isinstance(fingers, int) else fingers, dummies, sd_columns,
-        bus, ring_width, deep_nwell, well_ring)
+        device, w, l, fingers, dummies, sd_columns, bus, ring_width, deep_nwell, well_ring)
     if spec.thick:
         raise ValueError(f"device {spec.name} is not drawn as a pair; use an lvt device")
     rows = check_pattern(pattern, fingers)
