@@ -374,10 +374,10 @@ the sign-off run they read.
 | Step | Seconds |
 |---|---|
 | .venv and packages | 20.6 |
-| pytest, 181 tests | 3.3 |
+| pytest, 178 tests | 3.4 |
 | views of 28 cells | 0.2 |
 | signoff run signoff/primitives.toml, 28 cells, 4 benches over 7 corners, 3 faults | 36.8 |
-| whole .ci/run | 55 |
+| whole .ci/run | 58 |
 
 ## 6 Generation Time
 
