@@ -65,3 +65,13 @@ def test_bad_input_fails(case):
 def test_good_file_does_not_hide_a_bad_one():
     assert run("abba.txt", "aabb.txt") == 1
     assert run("aabb.txt", "abba.txt") == 1
+
+
+def test_recorded_gates_lie_on_drawn_gates():
+    cells = [cell for cell in primitives() if cell.gates]
+    for cell in cells:
+        shapes = list(cell.flat_shapes())
+        for label, gate in cell.gates:
+            for layer in ("poly", "diff"):
+                assert any(r.contains(gate) for l, r in shapes if l == layer), \
+                    (cell.name, label, gate, layer)

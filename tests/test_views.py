@@ -21,11 +21,13 @@ def test_every_vertex_on_grid(built):
     out, cells = built
     for cell in cells:
         library = gdstk.read_gds(str(out / "gds" / f"{cell.name}.gds"), unit=1e-9)
-        for gds_cell in library.cells:
-            for polygon in gds_cell.polygons:
-                assert all(on_grid(x, y) for x, y in polygon.points), (gds_cell.name, polygon)
-            for item in (*gds_cell.references, *gds_cell.labels):
-                assert on_grid(*item.origin), (gds_cell.name, item.origin)
+        top = library.top_level()[0]
+        for label in top.labels:
+            assert on_grid(*label.origin), (cell.name, label.text, label.origin)
+        flat = top.copy(f"{cell.name}_flat").flatten()
+        assert flat.polygons, cell.name
+        for polygon in flat.polygons:
+            assert all(on_grid(x, y) for x, y in polygon.points), (cell.name, polygon)
 
 
 def test_shapes_on_grid(built):

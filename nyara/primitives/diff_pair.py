@@ -83,8 +83,7 @@ def diff_pair(device="nfet_01v8_lvt", w=1.0, l=0.5, fingers=2, pattern="ABBA", d
     cell.add_port("B", "inout", "met1", ring.met1_bottom)
     if well:
         cell.add_port("NW", "inout", "met1", well.tap.met1_bottom)
-    box = cell.bbox()
-    cell.gates = [(label, rect.moved(-box.x0, -box.y0)) for label, rect in gates]
+    cell.gates = gates
     cell.to_origin()
     cell.port_order, cell.instances = pair_netlist(spec, w_nm, l_nm, fingers, deep_nwell)
     return cell
@@ -95,7 +94,7 @@ def draw_one_row(cell, spec, w_nm, l_nm, rows, dummies, sd_columns, bus_nm):
     row.draw_dummies()
     row.draw_marks()
     nets = {net: ("met1" if net.startswith("D") else "met2", rect) for net, rect in straps.items()}
-    gates = list(zip(rows[0], row.gate_rects))
+    gates = list(zip(rows[0], row.gate_rects[:len(rows[0])], strict=True))
     return nets, gates, bounding(row.islands), row.ties, []
 
 
@@ -145,8 +144,9 @@ def draw_two_rows(cell, spec, w_nm, l_nm, rows, dummies, sd_columns, bus_nm):
 
     nets = {"D1": ("met1", low["D1"]), "D2": ("met1", d2), "G1": ("met2", g1),
             "G2": ("met2", g2), "S": ("met3", s)}
-    gates = list(zip(rows[0], lower.gate_rects)) + \
-        [(label, mirror(rect, axis)) for label, rect in zip(rows[1], upper.gate_rects)]
+    gates = list(zip(rows[0], lower.gate_rects[:len(rows[0])], strict=True)) + \
+        [(label, mirror(rect, axis))
+         for label, rect in zip(rows[1], upper.gate_rects[:len(rows[1])], strict=True)]
     diff_box = bounding(lower.islands + [mirror(island, axis) for island in upper.islands])
     return nets, gates, diff_box, lower.ties, [mirror(tie, axis) for tie in upper.ties]
 

@@ -72,10 +72,10 @@ def mirror_row(device="nfet_01v8_lvt", w=1.0, l=1.0, ratios=(2, 1, 2, 4), dummie
                 about=f"{spec.name} mirror {':'.join(map(str, ratios))}, {w} / {l} um fingers")
     nets = [f"D{index}" for index in range(len(ratios))]
     order = centroid_order(ratios)
-    gates = draw_mos(cell, spec, w_nm, l_nm, UNIT_FINGERS * units, dummies, sd_columns, bus_nm,
-                     ring_nm, well_nm if deep_nwell else None,
-                     drain_nets=[nets[device] for device in order], bus_order=nets)
-    cell.gates = [(nets[order[k // UNIT_FINGERS]], rect) for k, rect in enumerate(gates)]
+    draw_mos(cell, spec, w_nm, l_nm, UNIT_FINGERS * units, dummies, sd_columns, bus_nm,
+             ring_nm, well_nm if deep_nwell else None,
+             drain_nets=[nets[device] for device in order], bus_order=nets,
+             gate_labels=[nets[order[k // UNIT_FINGERS]] for k in range(UNIT_FINGERS * units)])
     cell.port_order, cell.instances = mirror_netlist(spec, w_nm, l_nm, ratios, deep_nwell)
     return cell
 

@@ -86,12 +86,13 @@ def mos_netlist(spec, w_nm, l_nm, fingers, deep_nwell=False):
 
 
 def draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm, ring_nm,
-             well_nm=None, drain_nets=None, bus_order=None):
+             well_nm=None, drain_nets=None, bus_order=None, gate_labels=None):
     """Draw a multi-finger device; region k is a source for even k, a drain for odd k.
 
     With drain_nets, one net for each drain region, the drains go to stacked
     met2 buses, one for each net, lowest first in bus_order; otherwise to one
-    met1 bus D. Returns the gate rectangle of each finger.
+    met1 bus D. With gate_labels, one for each finger, the cell records its
+    gates for centroid checks.
     """
     row = FingerRow(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns)
     columns = [row.region(k) for k in range(fingers + 1)]
@@ -99,7 +100,8 @@ def draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm, ring_
         row.mcons(x)
     sources, drains = columns[0::2], columns[1::2]
     heads = [row.gate(k, below=False) for k in range(fingers)]
-    finger_gates = list(row.gate_rects)
+    if gate_labels is not None:
+        cell.gates = list(zip(gate_labels, row.gate_rects, strict=True))
 
     # gate row: li bar and a met1 pad over the first source
     gate_y = row.gate_row(heads, below=False)
@@ -155,6 +157,4 @@ def draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm, ring_
     cell.add_port("B", "inout", "met1", ring.met1_bottom)
     if well:
         cell.add_port("NW", "inout", "met1", well.tap.met1_bottom)
-    box = cell.bbox()
     cell.to_origin()
-    return [rect.moved(-box.x0, -box.y0) for rect in finger_gates]
