@@ -13,7 +13,7 @@ Vg    d0   g  0
 E1    d1   0  d0 0 1
 E2    d2   0  d0 0 1
 E3    d3   0  d0 0 1
-Xdut  g d0 d1 d2 d3 0 0  mirror_nlvt_w1p0_l1p0_r2x1x2x4_d1
+Xdut  g d0 d1 d2 d3 0 0  mirror_nlvt_w1p0_l1p0_r2x1x2x4_d2
 
 .control
 op

@@ -34,14 +34,17 @@ PRIMITIVES = [
     lambda: mos("nfet_03v3_nvt", w=1.0, l=0.5, fingers=1, dummies=0, deep_nwell=True),
 
     # differential pairs
-    lambda: diff_pair("nfet_01v8_lvt", w=1.0, l=0.5, fingers=2, pattern="ABBA", dummies=1),
-    lambda: diff_pair("pfet_01v8_lvt", w=1.0, l=0.5, fingers=4, pattern="ABBA", dummies=2),
-    lambda: diff_pair("nfet_01v8_lvt", w=2.0, l=1.0, fingers=4, pattern="ABBA/BAAB", dummies=1),
+    lambda: diff_pair("nfet_01v8_lvt", w=1.0, l=0.5, fingers=4, pattern="ABBA", dummies=2),
+    lambda: diff_pair("pfet_01v8_lvt", w=1.0, l=0.5, fingers=8, pattern="ABBA", dummies=2),
+    lambda: diff_pair("nfet_01v8_lvt", w=2.0, l=1.0, fingers=8, pattern="ABBA/BAAB", dummies=2),
+    lambda: diff_pair("nfet_01v8_lvt", w=1.0, l=1.145, fingers=8, pattern="ABBA/BAAB",
+                      dummies=2),
 
     # mirror rows: reference first
-    lambda: mirror_row("nfet_01v8_lvt", w=1.0, l=1.0, ratios=[2, 1, 2, 4], dummies=1),
+    lambda: mirror_row("nfet_01v8_lvt", w=1.0, l=1.0, ratios=[2, 1, 2, 4], dummies=2),
     lambda: mirror_row("pfet_01v8_lvt", w=0.5, l=1.0, ratios=[1, 2, 4], dummies=2),
-    lambda: mirror_row("nfet_01v8_lvt", w=0.42, l=0.5, ratios=[2, 2], dummies=1),
+    lambda: mirror_row("nfet_01v8_lvt", w=0.42, l=0.5, ratios=[2, 2], dummies=2),
+    lambda: mirror_row("pfet_01v8_lvt", w=1.745, l=3.02, ratios=[5, 2], dummies=2, bus=0.325),
 
     # MiM decap tiles and an abutted array
     lambda: mim_decap(width=8.0, length=8.0),

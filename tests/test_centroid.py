@@ -30,8 +30,8 @@ def test_every_listed_pair_and_mirror_shares_its_centroid():
 
 
 @pytest.mark.parametrize("make", [
-    lambda: diff_pair(fingers=6, pattern="ABBA"),
-    lambda: diff_pair("pfet_01v8_lvt", fingers=8, pattern="ABBA/BAAB", dummies=0),
+    lambda: diff_pair(fingers=12, pattern="ABBA"),
+    lambda: diff_pair("pfet_01v8_lvt", fingers=16, pattern="ABBA/BAAB", dummies=3),
     lambda: mirror_row(ratios=[4, 8, 1, 2, 4]),
     lambda: mirror_row(ratios=[1, 6]),
 ])

@@ -19,7 +19,7 @@ def run(case):
 
 
 def test_drawn_ratios_of_the_bench_cell():
-    cell = catalogued("mirror_nlvt_w1p0_l1p0_r2x1x2x4_d1")
+    cell = catalogued("mirror_nlvt_w1p0_l1p0_r2x1x2x4_d2")
     assert mirror_hand.drawn_ratios(cell) == [1.0, 0.5, 1.0, 2.0]
 
 

@@ -5,7 +5,7 @@
 import pytest
 
 from nyara.catalog import primitives
-from nyara.geometry import Rect
+from nyara.geometry import Rect, bounding
 from nyara.primitives.mos import mos
 from nyara.primitives.tap_ring import tap_ring
 
@@ -97,7 +97,29 @@ def test_unknown_ring_kind():
         tap_ring("nokind")
 
 
-@pytest.mark.parametrize("width,height", [(0, 2.0), (2.0, -1.0)])
-def test_empty_opening_refused(width, height):
-    with pytest.raises(ValueError, match="must be positive"):
+@pytest.mark.parametrize("width,height", [(0, 2.0), (2.0, -1.0), (0.265, 2.0), (2.0, 0.265)])
+def test_opening_under_the_tap_spacing_refused(width, height):
+    with pytest.raises(ValueError, match=r"below the 0.27 um tap spacing \(difftap.3\)"):
         tap_ring("ptap", width, height)
+
+
+def test_opening_at_the_tap_spacing_passes():
+    tap_ring("ptap", 0.27, 0.27)
+
+
+# random draws whose implant hole fell under the implant spacing (psdm.1, nsdm.1)
+
+@pytest.mark.parametrize("kind,width,height,ring_width", [
+    ("ptap", 0.5, 3.85, 0.7), ("ntap", 0.5, 3.165, 0.2), ("ptap", 0.625, 0.625, 0.17)])
+def test_narrow_opening_fills_its_implant(kind, width, height, ring_width):
+    cell = tap_ring(kind, width, height, ring_width)
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    pieces = [rect for layer, rect in cell.shapes if layer == implant]
+    assert len(pieces) == 1
+    taps = [rect for layer, rect in cell.shapes if layer == "tap"]
+    assert pieces[0].contains(bounding(taps).grow(125))
+
+
+def test_opening_at_the_implant_spacing_keeps_its_hole():
+    cell = tap_ring("ptap", 0.63, 0.63, 0.17)
+    assert len([1 for layer, _ in cell.shapes if layer == "psdm"]) == 4

@@ -6,77 +6,82 @@ from nyara.cell import Cell
 from nyara.geometry import Rect, bounding, size_tag, snap_down
 from nyara.netlist import Instance
 from nyara.primitives.fingers import (LICON, M1_SIDE, MCON, VIA, VIA_LAND_HEIGHT,
-                                      VIA_LAND_WIDTH, FingerRow, body_ring)
-from nyara.primitives.mos import check
+                                      VIA_LAND_WIDTH, FingerRow, body_ring, tie_to_ring)
+from nyara.primitives.mos import BUS, check, option_tags
 from nyara.primitives.tap_ring import WELL_RING_MIN
 from nyara.rules import rule
 
-# pattern name: rows, each repeated to fill the fingers
+# pattern name: rows of units, each repeated to fill the fingers
 PATTERNS = {
     "ABBA": ("ABBA",),
     "ABBA/BAAB": ("ABBA", "BAAB"),
 }
+UNIT_FINGERS = 2              # a unit is source, gate, drain, gate, source
+MIN_DUMMIES = 2
 STRAP_REACH = 50              # source straps beyond the diffusion, under m1.2 from the gate pads
 BUS_GAP = 200                 # drain buses beyond the gate bars
+ROW_GAP = 300                 # between the two rows' outermost shapes
 DEVICES = {"A": ("D1", "G1"), "B": ("D2", "G2")}
 VIA2 = rule("via2.1a")
 
 
 def check_pattern(pattern, fingers):
+    """Unit sequence of each row, or a refusal naming the finger count the pattern needs."""
     if pattern not in PATTERNS:
         raise ValueError(f"pattern '{pattern}' is not one of {', '.join(PATTERNS)}")
     rows = PATTERNS[pattern]
-    per_row = len(rows[0]) // 2 * len(rows)
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < per_row \
-            or fingers % per_row:
+    per_side = len(rows[0]) // 2 * len(rows) * UNIT_FINGERS
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < per_side \
+            or fingers % per_side:
         raise ValueError(f"fingers = {fingers!r} per side does not fit pattern {pattern}, "
-                         f"which needs a multiple of {per_row}")
-    return [row * (fingers // per_row) for row in rows]
+                         f"which needs a multiple of {per_side} (units of {UNIT_FINGERS} fingers "
+                         "sharing a drain)")
+    return [row * (fingers // per_side) for row in rows]
 
 
-def regions(sequence):
-    """Net of each region of a finger sequence: drains at the ends, sources between devices."""
-    nets = []
-    for k in range(len(sequence) + 1):
-        if k % 2:
-            nets.append("S")
-            continue
-        sides = {sequence[i] for i in (k - 1, k) if 0 <= i < len(sequence)}
-        if len(sides) != 1:
-            raise ValueError(f"finger order {sequence} puts a drain between two devices")
-        nets.append(DEVICES[sides.pop()][0])
+def regions(units):
+    """Net of each region under a unit sequence: sources between units, a drain inside each."""
+    nets = ["S"]
+    for unit in units:
+        if unit not in DEVICES:
+            raise ValueError(f"unit '{unit}' in {units} is not A or B")
+        nets += [DEVICES[unit][0], "S"]
     return nets
 
 
-def pair_name(spec, w_nm, l_nm, fingers, pattern, dummies):
+def pair_name(spec, w_nm, l_nm, fingers, pattern, dummies, sd_columns=1, bus_nm=BUS,
+              ring_nm=None, well_nm=None):
     tag = pattern.replace("/", "_").lower()
-    return f"pair_{spec.short}_w{size_tag(w_nm)}_l{size_tag(l_nm)}_f{fingers}_{tag}_d{dummies}"
+    return (f"pair_{spec.short}_w{size_tag(w_nm)}_l{size_tag(l_nm)}_f{fingers}_{tag}_d{dummies}"
+            + option_tags(spec, sd_columns, bus_nm, ring_nm, well_nm))
 
 
-def diff_pair(device="nfet_01v8_lvt", w=1.0, l=0.5, fingers=2, pattern="ABBA", dummies=1,
-              sd_columns=1, bus=0.4, ring_width=None, deep_nwell=False,
+def diff_pair(device="nfet_01v8_lvt", w=1.0, l=0.5, fingers=4, pattern="ABBA", dummies=2,
+              sd_columns=1, bus=BUS / 1000, ring_width=None, deep_nwell=False,
               well_ring=WELL_RING_MIN / 1000, name=None):
-    """Devices A and B of `fingers` fingers each, in a common-centroid order.
+    """Devices A and B of `fingers` fingers each, in a common-centroid order of units.
 
     A drains to D1 with gate G1, B to D2 with gate G2, both sources on S.
-    Pattern ABBA is one row; ABBA/BAAB is ABBA over BAAB.
+    Pattern ABBA is one row; ABBA/BAAB is ABBA under BAAB. Each row is one
+    diffusion that runs on through its dummies.
     """
     spec, w_nm, l_nm, bus_nm, ring_nm, well_nm = check(
         device, w, l, fingers, dummies, sd_columns, bus, ring_width, deep_nwell, well_ring)
     if spec.thick:
         raise ValueError(f"device {spec.name} is not drawn as a pair; use an lvt device")
     rows = check_pattern(pattern, fingers)
-    cell = Cell(name or pair_name(spec, w_nm, l_nm, fingers, pattern, dummies),
+    if dummies < MIN_DUMMIES:
+        raise ValueError(f"dummies = {dummies} a side is below the {MIN_DUMMIES} that keep the "
+                         "outer units' diffusion length near the inner ones'")
+    cell = Cell(name or pair_name(spec, w_nm, l_nm, fingers, pattern, dummies, sd_columns, bus_nm,
+                                  ring_nm, well_nm if deep_nwell else None),
                 about=f"{spec.name} pair, {fingers} fingers a side, {pattern}")
     draw = draw_one_row if len(rows) == 1 else draw_two_rows
     nets, gates, diff_box, ties_down, ties_up = draw(cell, spec, w_nm, l_nm, rows, dummies,
                                                      sd_columns, bus_nm)
 
     ring, well = body_ring(cell, spec, diff_box, ring_nm, well_nm if deep_nwell else None)
-    for tie in ties_down:
-        cell.add("li1", Rect(tie.x0, ring.outer.y0, tie.x0 + LICON, tie.y1))
-    for tie in ties_up:
-        cell.add("li1", Rect(tie.x0, tie.y0, tie.x0 + LICON, ring.outer.y1))
+    tie_to_ring(cell, ring, ties_down + ties_up)
     for net in ("D1", "D2", "G1", "G2", "S"):
         layer, rect = nets[net]
         cell.add_port(net, "input" if net.startswith("G") else "inout", layer, rect)
@@ -85,111 +90,142 @@ def diff_pair(device="nfet_01v8_lvt", w=1.0, l=0.5, fingers=2, pattern="ABBA", d
         cell.add_port("NW", "inout", "met1", well.tap.met1_bottom)
     cell.gates = gates
     cell.to_origin()
-    cell.port_order, cell.instances = pair_netlist(spec, w_nm, l_nm, fingers, deep_nwell)
+    cell.port_order, cell.instances = pair_netlist(spec, w_nm, l_nm, fingers, dummies,
+                                                   len(rows), deep_nwell)
     return cell
 
 
 def draw_one_row(cell, spec, w_nm, l_nm, rows, dummies, sd_columns, bus_nm):
-    row, straps = draw_pair_row(cell, spec, w_nm, l_nm, rows[0], dummies, sd_columns, bus_nm)
-    row.draw_dummies()
-    row.draw_marks()
+    row, straps, gates = draw_pair_row(cell, spec, w_nm, l_nm, rows[0], dummies, sd_columns,
+                                       bus_nm)
     nets = {net: ("met1" if net.startswith("D") else "met2", rect) for net, rect in straps.items()}
-    gates = list(zip(rows[0], row.gate_rects[:len(rows[0])], strict=True))
-    return nets, gates, bounding(row.islands), row.ties, []
+    below = [tie for tie in row.ties if tie[1] == "below"]
+    above = [tie for tie in row.ties if tie[1] == "above"]
+    return nets, gates, row.main, below, above
 
 
 def draw_two_rows(cell, spec, w_nm, l_nm, rows, dummies, sd_columns, bus_nm):
-    """ABBA below, BAAB mirrored above it; the rows share the D1 bus between them."""
-    lower, low = draw_pair_row(cell, spec, w_nm, l_nm, rows[0], dummies, sd_columns, bus_nm)
-    lower.draw_dummies()
-    lower.draw_marks()
+    """ABBA below, BAAB above it in the same orientation.
 
-    # upper row drawn apart, then mirrored onto the lower row's D1 bus
+    Turned half a turn with A and B exchanged, the cell maps onto itself, so
+    D1 and D2, and G1 and G2, see the same wiring. D1 and G1 join on the
+    right, D2 and G2 on the left, and the sources on met3 up the middle.
+    """
+    lower, low, low_gates = draw_pair_row(cell, spec, w_nm, l_nm, rows[0], dummies, sd_columns,
+                                          bus_nm)
     scratch = Cell(cell.name + "_upper")
-    upper, high = draw_pair_row(scratch, spec, w_nm, l_nm, rows[1], dummies, sd_columns, bus_nm)
-    upper.draw_dummies()
-    upper.draw_marks()
-    axis = 2 * low["D1"].y0 + bus_nm
+    upper, high, high_gates = draw_pair_row(scratch, spec, w_nm, l_nm, rows[1], dummies,
+                                            sd_columns, bus_nm)
+    lift = cell.bbox().y1 - scratch.bbox().y0 + ROW_GAP
     for layer, rect in scratch.shapes:
-        cell.add(layer, mirror(rect, axis))
-    high = {net: mirror(rect, axis) for net, rect in high.items()}
+        cell.add(layer, rect.moved(0, lift))
+    high = {net: rect.moved(0, lift) for net, rect in high.items()}
+    high_gates = [(label, rect.moved(0, lift)) for label, rect in high_gates]
+    high_ties = [(tie.moved(0, lift), row, x) for tie, row, x in upper.ties]
 
-    # G1 bars joined on met2 at the left, G2 bars at the right
-    space = rule("m2.2")
-    left = min(low["S"].x0, low["G2"].x0) - space - VIA_LAND_WIDTH
-    right = max(low["S"].x1, low["G1"].x1) + space + VIA_LAND_WIDTH
-    g1 = Rect(left, low["G1"].y0, left + VIA_LAND_WIDTH, high["G1"].y1)
-    g2 = Rect(right - VIA_LAND_WIDTH, low["G2"].y0, right, high["G2"].y1)
-    for rect in (g1, g2, Rect(left, low["G1"].y0, low["G1"].x0 + VIA_LAND_WIDTH, low["G1"].y1),
-                 Rect(left, high["G1"].y0, high["G1"].x0 + VIA_LAND_WIDTH, high["G1"].y1),
-                 Rect(low["G2"].x1 - VIA_LAND_WIDTH, low["G2"].y0, right, low["G2"].y1),
-                 Rect(high["G2"].x1 - VIA_LAND_WIDTH, high["G2"].y0, right, high["G2"].y1)):
-        cell.add("met2", rect)
+    # lower row's top ties to the upper row's bottom ties
+    for tie, row, x in lower.ties:
+        if row != "above":
+            continue
+        partner = next(t for t, r, tx in high_ties if r == "below" and tx == x)
+        cell.add("li1", Rect(x, tie.y0, x + LICON, partner.y1))
 
-    # D2 buses joined on met1 beyond the right end of the D1 bus
-    d2_x0 = max(low["D1"].x1, low["D2"].x1) + rule("m1.2") + STRAP_REACH
-    d2 = Rect(d2_x0, low["D2"].y0, d2_x0 + bus_nm, high["D2"].y1)
-    for rect in (d2, Rect(low["D2"].x0, low["D2"].y0, d2.x1, low["D2"].y1),
-                 Rect(high["D2"].x0, high["D2"].y0, d2.x1, high["D2"].y1)):
-        cell.add("met1", rect)
+    # D1 and G1 joined on the right, D2 and G2 on the left
+    met1 = [rect for layer, rect in cell.shapes if layer == "met1"]
+    met2 = [rect for layer, rect in cell.shapes if layer == "met2"]
+    right1 = max(rect.x1 for rect in met1) + rule("m1.2")
+    left1 = min(rect.x0 for rect in met1) - rule("m1.2")
+    right2 = max(rect.x1 for rect in met2) + rule("m2.2")
+    left2 = min(rect.x0 for rect in met2) - rule("m2.2")
+    d1 = join(cell, "met1", low["D1"], high["D1"], right1, bus_nm, "right")
+    d2 = join(cell, "met1", low["D2"], high["D2"], left1, bus_nm, "left")
+    g1 = join(cell, "met2", low["G1"], high["G1"], right2, VIA_LAND_WIDTH, "right")
+    g2 = join(cell, "met2", low["G2"], high["G2"], left2, VIA_LAND_WIDTH, "left")
 
-    # S bars joined on met3 through via2 at their left ends
-    x = low["S"].x0 + rule("via2.5")
-    cuts = [bar.y0 + (bar.height - VIA2) // 2 for bar in (low["S"], high["S"])]
+    # sources joined on met3 through via2 at the middle of each source bar
+    x = (low["S"].x0 + low["S"].x1) // 2 - VIA2 // 2
+    cuts = [bar.y0 + snap_down((bar.height - VIA2) // 2) for bar in (low["S"], high["S"])]
     for y in cuts:
         cell.add("via2", Rect(x, y, x + VIA2, y + VIA2))
     s = Rect(x - rule("m3.4"), cuts[0] - rule("m3.4"), x + VIA2 + rule("m3.4"),
              cuts[1] + VIA2 + rule("m3.4"))
     cell.add("met3", s)
 
-    nets = {"D1": ("met1", low["D1"]), "D2": ("met1", d2), "G1": ("met2", g1),
+    nets = {"D1": ("met1", d1), "D2": ("met1", d2), "G1": ("met2", g1),
             "G2": ("met2", g2), "S": ("met3", s)}
-    gates = list(zip(rows[0], lower.gate_rects[:len(rows[0])], strict=True)) + \
-        [(label, mirror(rect, axis))
-         for label, rect in zip(rows[1], upper.gate_rects[:len(rows[1])], strict=True)]
-    diff_box = bounding(lower.islands + [mirror(island, axis) for island in upper.islands])
-    return nets, gates, diff_box, lower.ties, [mirror(tie, axis) for tie in upper.ties]
+    diff_box = bounding([lower.main, upper.main.moved(0, lift)])
+    ties_down = [tie for tie in lower.ties if tie[1] == "below"]
+    ties_up = [tie for tie in high_ties if tie[1] == "above"]
+    return nets, low_gates + high_gates, diff_box, ties_down, ties_up
 
 
-def mirror(rect, axis):
-    """The rectangle mirrored about the horizontal line y = axis / 2."""
-    return Rect(rect.x0, axis - rect.y1, rect.x1, axis - rect.y0)
+def join(cell, layer, low, high, x, width, side):
+    """A vertical strap at x (its near edge) joining two horizontal bars; returns it."""
+    if side == "right":
+        strap = Rect(x, low.y0, x + width, high.y1)
+        cell.add(layer, Rect(low.x1 - width, low.y0, strap.x1, low.y1))
+        cell.add(layer, Rect(high.x1 - width, high.y0, strap.x1, high.y1))
+    else:
+        strap = Rect(x - width, low.y0, x, high.y1)
+        cell.add(layer, Rect(strap.x0, low.y0, low.x0 + width, low.y1))
+        cell.add(layer, Rect(strap.x0, high.y0, high.x0 + width, high.y1))
+    cell.add(layer, strap)
+    return strap
 
 
-def pair_netlist(spec, w_nm, l_nm, fingers, deep_nwell=False):
-    """Two kit devices of `fingers` fingers each; dummies are left out."""
+def pair_netlist(spec, w_nm, l_nm, fingers, dummies, rows=1, deep_nwell=False):
+    """Two kit devices of `fingers` fingers each, and the dummies of every row.
+
+    The dummy next to each end source lies between S and the body; the rest
+    have every terminal on the body.
+    """
     size = {"W": w_nm * fingers / 1000, "L": l_nm / 1000, "nf": fingers}
     instances = [Instance("MA", spec.name, ("D1", "G1", "S", "B"), dict(size)),
                  Instance("MB", spec.name, ("D2", "G2", "S", "B"), dict(size))]
+    instances += dummy_instances(spec, w_nm, l_nm, dummies, 2 * rows)
     ports = ["D1", "D2", "G1", "G2", "S", "B"]
     return ports + (["NW"] if deep_nwell else []), instances
 
 
-def draw_pair_row(cell, spec, w_nm, l_nm, sequence, dummies, sd_columns, bus_nm):
-    """One row of the pair; returns the FingerRow and the rectangle of each net's strap."""
-    row = FingerRow(cell, spec, w_nm, l_nm, len(sequence), dummies, sd_columns)
-    nets = regions(sequence)
+def dummy_instances(spec, w_nm, l_nm, dummies, ends, source="S"):
+    """Kit devices for the dummies at `ends` row ends of one diffusion each."""
+    inner = {"W": w_nm * ends / 1000, "L": l_nm / 1000, "nf": ends}
+    instances = [Instance("MDS", spec.name, (source, "B", "B", "B"), inner)]
+    if dummies > 1:
+        outer = ends * (dummies - 1)
+        instances.append(Instance("MDB", spec.name, ("B", "B", "B", "B"),
+                                  {"W": w_nm * outer / 1000, "L": l_nm / 1000, "nf": outer}))
+    return instances
+
+
+def draw_pair_row(cell, spec, w_nm, l_nm, units, dummies, sd_columns, bus_nm):
+    """One row of the pair; returns the FingerRow, each net's strap and the gates drawn."""
+    fingers = UNIT_FINGERS * len(units)
+    row = FingerRow(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, continuous=True)
+    nets = regions(units)
     columns = [row.region(k) for k in range(len(nets))]
     for x in columns:
         row.mcons(x)
+    labels = [units[k // UNIT_FINGERS] for k in range(fingers)]
     heads = {"A": [], "B": []}
-    for k, label in enumerate(sequence):
+    for k, label in enumerate(labels):
         heads[label].append(row.gate(k, below=(label == "B")))
+    gates = list(zip(labels, row.gate_rects, strict=True))
     sources = [x for x, net in zip(columns, nets) if net == "S"]
+    inner = sources[1:-1]
 
-    # gate rows: li bar over the heads, met1 pads over the sources, a met2 bar
+    # gate rows: li bar over every active head, pads on the inner sources, a met2 bar
+    first = min(heads["A"] + heads["B"]) - rule("li.5")
+    last = max(heads["A"] + heads["B"]) + LICON + rule("li.5")
     bars = {}
     for label, below in (("A", False), ("B", True)):
         y = row.gate_row(heads[label], below)
-        x0 = min(heads[label] + sources)
-        x1 = max(heads[label] + sources) + LICON
-        cell.add("li1", Rect(x0 - rule("li.5"), y, x1 + rule("li.5"), y + LICON))
+        cell.add("li1", Rect(first, y, last, y + LICON))
         pad_y0 = y - M1_SIDE if not below else y + LICON + M1_SIDE - VIA_LAND_HEIGHT
-        for x in sources:
+        for x in inner:
             cell.add("mcon", Rect(x, y, x + MCON, y + MCON))
-            land = row.via_landing(x, pad_y0 + rule("via.5a"))
-            cell.add("met1", land)
-        bar = Rect(x0 - VIA_LAND_WIDTH, pad_y0, x1 + VIA_LAND_WIDTH, pad_y0 + VIA_LAND_HEIGHT)
+            cell.add("met1", row.via_landing(x, pad_y0 + rule("via.5a")))
+        bar = Rect(first, pad_y0, last, pad_y0 + VIA_LAND_HEIGHT)
         cell.add("met2", bar)
         bars[DEVICES[label][1]] = bar
 
@@ -199,27 +235,26 @@ def draw_pair_row(cell, spec, w_nm, l_nm, sequence, dummies, sd_columns, bus_nm)
         cell.add("met1", Rect(x + MCON // 2 - VIA_LAND_WIDTH // 2, -STRAP_REACH,
                               x + MCON // 2 + VIA_LAND_WIDTH // 2, w_nm + STRAP_REACH))
         row.via_landing(x, middle)
-    source_bar = Rect(min(sources) - VIA_LAND_WIDTH, middle - rule("via.5a"),
-                      max(sources) + MCON + VIA_LAND_WIDTH, middle + VIA + rule("via.5a"))
+    source_bar = Rect(min(sources) + MCON // 2 - VIA_LAND_WIDTH // 2, middle - rule("via.5a"),
+                      max(sources) + MCON // 2 + VIA_LAND_WIDTH // 2,
+                      middle + VIA + rule("via.5a"))
     cell.add("met2", source_bar)
 
-    # drains: D1 up past the A gate bar, D2 down past the B gate bar
+    # drains: D1 up past the A gate bar, D2 down past the B gate bar, on buses of one length
     top = bars["G1"].y1 + BUS_GAP
     bottom = bars["G2"].y0 - BUS_GAP
-    drains = {"D1": [], "D2": []}
-    for x, net in zip(columns, nets):
-        if net != "S":
-            drains[net].append(x)
-    buses = {}
-    for net, xs in drains.items():
-        x0, x1 = min(xs) - M1_SIDE, max(xs) + MCON + M1_SIDE
-        buses[net] = (Rect(x0, top, x1, top + bus_nm) if net == "D1"
-                      else Rect(x0, bottom - bus_nm, x1, bottom))
-        cell.add("met1", buses[net])
-        for x in xs:
-            if net == "D1":
-                cell.add("met1", Rect(x - M1_SIDE, row.strap_bottom, x + MCON + M1_SIDE, top))
-            else:
-                cell.add("met1", Rect(x - M1_SIDE, bottom, x + MCON + M1_SIDE, row.strap_top))
+    drains = [(x, net) for x, net in zip(columns, nets) if net != "S"]
+    x0 = min(x for x, _ in drains) - M1_SIDE
+    x1 = max(x for x, _ in drains) + MCON + M1_SIDE
+    buses = {"D1": Rect(x0, top, x1, top + bus_nm), "D2": Rect(x0, bottom - bus_nm, x1, bottom)}
+    for bus in buses.values():
+        cell.add("met1", bus)
+    for x, net in drains:
+        if net == "D1":
+            cell.add("met1", Rect(x - M1_SIDE, row.strap_bottom, x + MCON + M1_SIDE, top))
+        else:
+            cell.add("met1", Rect(x - M1_SIDE, bottom, x + MCON + M1_SIDE, row.strap_top))
 
-    return row, {**buses, **bars, "S": source_bar}
+    row.draw_dummies(rows=("below", "above"))
+    row.draw_marks()
+    return row, {**buses, **bars, "S": source_bar}, gates

@@ -32,28 +32,36 @@ def sd_width(columns):
 
 
 class FingerRow:
-    """Fingers 0..n-1 between regions 0..n on one diffusion, with dummy islands.
+    """Fingers 0..n-1 between regions 0..n on one diffusion, with dummies.
 
-    Finger k lies between region k and region k + 1. Coordinates are local,
-    with the main diffusion from (0, 0) to (n * pitch + sd, w).
+    Finger k lies between region k and region k + 1. With continuous=True the
+    dummies sit on the same diffusion, so the outer fingers see the same
+    diffusion length as the inner ones; otherwise each end has an island of
+    its own. Coordinates are local, with the diffusion starting at (0, 0).
     """
 
-    def __init__(self, cell, spec, w_nm, l_nm, fingers, dummies, sd_columns=1):
+    def __init__(self, cell, spec, w_nm, l_nm, fingers, dummies, sd_columns=1, continuous=False):
         self.cell, self.spec = cell, spec
         self.w, self.l = w_nm, l_nm
         self.fingers, self.dummies = fingers, dummies
         self.sd_columns = sd_columns
         self.sd = sd_width(sd_columns)
         self.pitch = l_nm + self.sd
+        self.continuous = continuous
+        self.first = dummies if continuous else 0
 
-        # diffusion islands: left dummies, the device, right dummies
-        self.main = Rect(0, 0, fingers * self.pitch + self.sd, w_nm)
+        # diffusion: one strip, or the device with a dummy island at each end
         self.dummy_islands = []
-        if dummies:
-            span = dummies * self.pitch + self.sd
-            space = spec.diff_space
-            self.dummy_islands = [Rect(-space - span, 0, -space, w_nm),
-                                  Rect(self.main.x1 + space, 0, self.main.x1 + space + span, w_nm)]
+        if continuous:
+            self.main = Rect(0, 0, (fingers + 2 * dummies) * self.pitch + self.sd, w_nm)
+        else:
+            self.main = Rect(0, 0, fingers * self.pitch + self.sd, w_nm)
+            if dummies:
+                span = dummies * self.pitch + self.sd
+                space = spec.diff_space
+                self.dummy_islands = [Rect(-space - span, 0, -space, w_nm),
+                                      Rect(self.main.x1 + space, 0,
+                                           self.main.x1 + space + span, w_nm)]
         self.islands = [self.main] + self.dummy_islands
         for island in self.islands:
             cell.add("diff", island)
@@ -67,13 +75,14 @@ class FingerRow:
         self.strap_bottom = self.mcon_y[0] - M1_END
         self.top_gate_y = w_nm + GATE_ROW
         self.bottom_gate_y = -GATE_ROW - LICON
-        self.ties = []
+        self.ties = []            # (li1 bar, "below" or "above", x of its strap to the ring)
         self.gate_rects = []
 
     # contacts and gates
     def region(self, k, island=None, li_bottom=None, li_top=None):
         """Contacts and li1 of region k; returns the x of its mcon column."""
-        x0 = (island or self.main).x0 + k * self.pitch
+        index = k if island else k + self.first
+        x0 = (island or self.main).x0 + index * self.pitch
         first = x0 + GATE_TO_LICON
         for j in range(self.sd_columns):
             x = first + j * (LICON + LICON_SPACE)
@@ -90,8 +99,10 @@ class FingerRow:
 
     def gate(self, k, below, island=None):
         """Poly of finger k with its contact head above (or below); returns the head's x."""
-        x0 = (island or self.main).x0 + k * self.pitch + self.sd
-        self.gate_rects.append(Rect(x0, 0, x0 + self.l, self.w))
+        index = k if island else k + self.first
+        x0 = (island or self.main).x0 + index * self.pitch + self.sd
+        if not island:
+            self.gate_rects.append(Rect(x0, 0, x0 + self.l, self.w))
         lx = x0 + snap_down((self.l - LICON) // 2)
         if below:
             ly = self.bottom_gate_y
@@ -118,8 +129,55 @@ class FingerRow:
         return Rect(cx - VIA_LAND_WIDTH // 2, y - rule("via.5a"),
                     cx + VIA_LAND_WIDTH // 2, y + VIA + rule("via.5a"))
 
-    # dummies: every terminal on the body, tied in li1 below the diffusion
-    def draw_dummies(self):
+    # dummies: every terminal on the body, tied in li1
+    def draw_dummies(self, rows=("below",)):
+        """Dummy gates and their regions tied in li1 at the given gate rows.
+
+        On islands the ties run below the diffusion. On one continuous
+        diffusion the outer regions and dummy gates at each end are joined by
+        an li1 bar in every row named, "below" and/or "above".
+        """
+        if not self.continuous:
+            self._draw_island_dummies()
+            return
+        if not self.dummies:
+            return
+        rows = tuple(rows)
+        if not rows or set(rows) - {"below", "above"}:
+            raise ValueError(f"dummy rows {rows} must be 'below' and/or 'above'")
+        total = self.fingers + 2 * self.dummies
+        li_bottom = self.bottom_gate_y if "below" in rows else None
+        li_top = self.top_gate_y + LICON if "above" in rows else None
+        # gate g lies between region g and region g + 1
+        left = range(0, self.dummies)
+        right = range(total - self.dummies, total)
+        for gates, outer in ((left, left), (right, range(right[0] + 1, total + 1))):
+            for index in outer:
+                self.region(index - self.first, li_bottom=li_bottom, li_top=li_top)
+            heads = [self._dummy_gate(g, rows) for g in gates]
+            x0 = min(self.main.x0 + outer[0] * self.pitch + GATE_TO_LICON, min(heads) - LI_END)
+            x1 = max(self.main.x0 + outer[-1] * self.pitch + GATE_TO_LICON + LICON,
+                     max(heads) + LICON + LI_END)
+            strap_x = x0 if gates[0] == 0 else x1 - LICON
+            for row in rows:
+                y = self.gate_row(heads, below=(row == "below"))
+                tie = Rect(x0, y, x1, y + LICON)
+                self.cell.add("li1", tie)
+                self.ties.append((tie, row, strap_x))
+
+    def _dummy_gate(self, index, rows):
+        x0 = self.main.x0 + index * self.pitch + self.sd
+        y0 = self.bottom_gate_y - rule("licon.8a") if "below" in rows else -rule("poly.8")
+        y1 = (self.top_gate_y + LICON + rule("licon.8a") if "above" in rows
+              else self.w + rule("poly.8"))
+        self.cell.add("poly", Rect(x0, y0, x0 + self.l, y1))
+        lx = x0 + snap_down((self.l - LICON) // 2)
+        for row in rows:
+            ly = self.bottom_gate_y if row == "below" else self.top_gate_y
+            self.cell.add("licon", Rect(lx, ly, lx + LICON, ly + LICON))
+        return lx
+
+    def _draw_island_dummies(self):
         tie_y = self.bottom_gate_y
         for island in self.dummy_islands:
             for k in range(self.dummies + 1):
@@ -128,7 +186,7 @@ class FingerRow:
             self.gate_row(heads, below=True)
             tie = Rect(island.x0 + GATE_TO_LICON, tie_y, island.x1 - GATE_TO_LICON, tie_y + LICON)
             self.cell.add("li1", tie)
-            self.ties.append(tie)
+            self.ties.append((tie, "below", tie.x0))
 
     # threshold, oxide and implant marks
     def draw_marks(self):
@@ -150,14 +208,22 @@ class FingerRow:
     # body ring around everything drawn so far
     def draw_ring(self, ring_nm, well_nm=None):
         ring, well = body_ring(self.cell, self.spec, bounding(self.islands), ring_nm, well_nm)
-        for tie in self.ties:
-            self.cell.add("li1", Rect(tie.x0, ring.outer.y0, tie.x0 + LICON, tie.y1))
+        tie_to_ring(self.cell, ring, self.ties)
         return ring, well
+
+
+def tie_to_ring(cell, ring, ties):
+    """li1 from each dummy tie to the ring side it faces."""
+    for tie, row, x in ties:
+        if row == "below":
+            cell.add("li1", Rect(x, ring.outer.y0, x + LICON, tie.y1))
+        else:
+            cell.add("li1", Rect(x, tie.y0, x + LICON, ring.outer.y1))
 
 
 def body_ring(cell, spec, diff_box, ring_nm, well_nm=None):
     """Tap ring around everything drawn so far, with the well, deep n-well and hvi it needs."""
-    content = cell.bbox(("diff", "poly", "npc", "li1", "met1", "licon", "mcon"))
+    content = cell.bbox(("diff", "poly", "npc", "li1", "met1", "met2", "licon", "mcon"))
     room = rule("m1.2") + M1_SIDE + (ring_nm - LICON) // 2
     inner = Rect(snap_down(min(diff_box.x0 - spec.diff_to_tap, content.x0 - room)),
                  snap_down(min(diff_box.y0 - spec.diff_to_tap, content.y0 - room)),

@@ -3,12 +3,15 @@
 # ---------------------------------------------------------------------------
 
 from nyara.cell import Cell
-from nyara.geometry import size_tag
+from nyara.geometry import Rect, size_tag, snap_down, snap_up
 from nyara.netlist import Instance
-from nyara.primitives.mos import check, draw_mos
+from nyara.primitives.diff_pair import MIN_DUMMIES, UNIT_FINGERS, dummy_instances
+from nyara.primitives.fingers import (LI_END, LICON, M1_END, M1_SIDE, MCON, VIA,
+                                      VIA_LAND_HEIGHT, VIA_LAND_WIDTH, FingerRow, sd_width)
+from nyara.primitives.mos import (BUS, DRAIN_BUS_GAP, SOURCE_BUS_GAP, STACK_GAP, check,
+                                  option_tags)
 from nyara.primitives.tap_ring import WELL_RING_MIN
-
-UNIT_FINGERS = 2              # a unit is source, gate, drain, gate, source
+from nyara.rules import rule
 
 
 def check_ratios(ratios):
@@ -29,11 +32,34 @@ def check_ratios(ratios):
     return tuple(ratios)
 
 
-def centroid_order(counts):
+def diffusion_weights(units, dummies, l_nm, pitch, sd):
+    """Inverse diffusion lengths 1/(sa + L/2) + 1/(sb + L/2) of each unit's two fingers, per um.
+
+    The kit's stress model shifts threshold and mobility in proportion to
+    this sum, so units of equal weight carry equal current.
+    """
+    gates = UNIT_FINGERS * units + 2 * dummies
+    weights = []
+    for unit in range(units):
+        total = 0.0
+        for finger in range(UNIT_FINGERS):
+            index = dummies + UNIT_FINGERS * unit + finger
+            sa = index * pitch + sd
+            sb = (gates - 1 - index) * pitch + sd
+            total += 1000 / (sa + l_nm / 2) + 1000 / (sb + l_nm / 2)
+        weights.append(total)
+    return weights
+
+
+def centroid_order(counts, weights=None):
     """Device of each unit, every device placed in mirrored pairs about the centre.
 
-    The one odd count takes the centre unit. Pairs are dealt from the centre
-    outward, each to the device with the largest share of its pairs left.
+    The one odd count takes the centre unit. Without weights, pairs are dealt
+    from the centre outward, each to the device with the largest share of its
+    pairs left. With a weight for each unit, pairs are then swapped between
+    devices while that brings each output's mean weight closer to the
+    reference's (device 0), so that every output sees the reference's
+    diffusion lengths as nearly as the ratios allow.
     """
     total = sum(counts)
     order = [None] * total
@@ -47,45 +73,165 @@ def centroid_order(counts):
                      key=lambda d: (left[d] / pairs[d], -d))
         order[slot] = order[total - 1 - slot] = device
         left[device] -= 1
+    if weights is None:
+        return order
+    if len(weights) != total:
+        raise ValueError(f"{len(weights)} weights for {total} units")
+
+    # swap mirrored pairs between devices while the worst mismatch falls
+    slots = list(range(total // 2))
+    best = order_cost(order, weights, counts)
+    improved = True
+    while improved:
+        improved = False
+        for a in slots:
+            for b in slots:
+                if b <= a or order[a] == order[b]:
+                    continue
+                trial = list(order)
+                trial[a], trial[b] = order[b], order[a]
+                trial[total - 1 - a], trial[total - 1 - b] = order[b], order[a]
+                cost = order_cost(trial, weights, counts)
+                if cost < best:
+                    order, best, improved = trial, cost, True
     return order
 
 
-def mirror_name(spec, w_nm, l_nm, ratios, dummies):
+def order_cost(order, weights, counts):
+    """Worst and summed squared distance of each output's mean weight from the reference's."""
+    sums = [0.0] * len(counts)
+    for device, weight in zip(order, weights):
+        sums[device] += weight
+    means = [sums[d] / counts[d] for d in range(len(counts))]
+    gaps = [abs(means[d] - means[0]) for d in range(1, len(counts))]
+    return round(max(gaps), 12), round(sum(gap * gap for gap in gaps), 12)
+
+
+def mirror_name(spec, w_nm, l_nm, ratios, dummies, sd_columns=1, bus_nm=BUS, ring_nm=None,
+                well_nm=None):
     return (f"mirror_{spec.short}_w{size_tag(w_nm)}_l{size_tag(l_nm)}_"
-            f"r{'x'.join(map(str, ratios))}_d{dummies}")
+            f"r{'x'.join(map(str, ratios))}_d{dummies}"
+            + option_tags(spec, sd_columns, bus_nm, ring_nm, well_nm))
 
 
-def mirror_row(device="nfet_01v8_lvt", w=1.0, l=1.0, ratios=(2, 1, 2, 4), dummies=1,
-               sd_columns=1, bus=0.4, ring_width=None, deep_nwell=False,
+def mirror_row(device="nfet_01v8_lvt", w=1.0, l=1.0, ratios=(2, 1, 2, 4), dummies=2,
+               sd_columns=1, bus=BUS / 1000, ring_width=None, deep_nwell=False,
                well_ring=WELL_RING_MIN / 1000, name=None):
     """A reference and outputs of integer ratios on one row, with a common gate.
 
-    Each ratio unit is two fingers of width w sharing a drain. Ports are G,
-    D0 (the reference), D1 to Dn, S and B, and NW with deep_nwell.
+    Each ratio unit is two fingers of width w sharing a drain, and the
+    diffusion runs on through the dummies. Ports are G, D0 (the reference),
+    D1 to Dn, S and B, and NW with deep_nwell.
     """
     ratios = check_ratios(ratios)
     units = sum(ratios)
     spec, w_nm, l_nm, bus_nm, ring_nm, well_nm = check(
         device, w, l, UNIT_FINGERS * units, dummies, sd_columns, bus, ring_width, deep_nwell,
         well_ring)
-    cell = Cell(name or mirror_name(spec, w_nm, l_nm, ratios, dummies),
+    if dummies < MIN_DUMMIES:
+        raise ValueError(f"dummies = {dummies} a side is below the {MIN_DUMMIES} that keep the "
+                         "outer units' diffusion length near the inner ones'")
+    cell = Cell(name or mirror_name(spec, w_nm, l_nm, ratios, dummies, sd_columns, bus_nm,
+                                    ring_nm, well_nm if deep_nwell else None),
                 about=f"{spec.name} mirror {':'.join(map(str, ratios))}, {w} / {l} um fingers")
-    nets = [f"D{index}" for index in range(len(ratios))]
-    order = centroid_order(ratios)
-    draw_mos(cell, spec, w_nm, l_nm, UNIT_FINGERS * units, dummies, sd_columns, bus_nm,
-             ring_nm, well_nm if deep_nwell else None,
-             drain_nets=[nets[device] for device in order], bus_order=nets,
-             gate_labels=[nets[order[k // UNIT_FINGERS]] for k in range(UNIT_FINGERS * units)])
-    cell.port_order, cell.instances = mirror_netlist(spec, w_nm, l_nm, ratios, deep_nwell)
+    sd = sd_width(sd_columns)
+    weights = diffusion_weights(units, dummies, l_nm, l_nm + sd, sd)
+    order = centroid_order(ratios, weights)
+    draw_mirror(cell, spec, w_nm, l_nm, order, len(ratios), dummies, sd_columns, bus_nm,
+                ring_nm, well_nm if deep_nwell else None)
+    cell.port_order, cell.instances = mirror_netlist(spec, w_nm, l_nm, ratios, dummies,
+                                                     deep_nwell)
     return cell
 
 
-def mirror_netlist(spec, w_nm, l_nm, ratios, deep_nwell=False):
-    """One kit device for each output, W from its ratio; dummies are left out."""
+def draw_mirror(cell, spec, w_nm, l_nm, order, outputs, dummies, sd_columns, bus_nm, ring_nm,
+                well_nm=None):
+    """Units of `order` on one diffusion; region 2j + 1 is the drain of unit j.
+
+    Output drains rise on met1 to stacked met2 buses, D1 lowest. The
+    reference's drains drop on met2 to a bus of their own below the source
+    bus, away from the outputs.
+    """
+    fingers = UNIT_FINGERS * len(order)
+    row = FingerRow(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, continuous=True)
+    columns = [row.region(k) for k in range(fingers + 1)]
+    for x in columns:
+        row.mcons(x)
+    sources, drains = columns[0::2], columns[1::2]
+    nets = [f"D{index}" for index in range(outputs)]
+    heads = [row.gate(k, below=False) for k in range(fingers)]
+    cell.gates = [(nets[order[k // UNIT_FINGERS]], rect) for k, rect in enumerate(row.gate_rects)]
+
+    # gate row: li bar and a met1 pad over the first source
+    gate_y = row.gate_row(heads, below=False)
+    cell.add("li1", Rect(sources[0], gate_y, heads[-1] + LICON + LI_END, gate_y + LICON))
+    cell.add("mcon", Rect(sources[0], gate_y, sources[0] + MCON, gate_y + MCON))
+    pad_x1 = sources[0] + MCON + M1_END
+    pad_height = MCON + 2 * M1_SIDE
+    pad_x0 = min(row.main.x0, pad_x1 - snap_up(-(-rule("m1.6") // pad_height)))
+    gate_pad = Rect(pad_x0, gate_y - M1_SIDE, pad_x1, gate_y + MCON + M1_SIDE)
+
+    # source straps down to their bus
+    source_bus = Rect(sources[0] - M1_SIDE, -SOURCE_BUS_GAP - bus_nm,
+                      sources[-1] + MCON + M1_SIDE, -SOURCE_BUS_GAP)
+    for x in sources:
+        cell.add("met1", Rect(x - M1_SIDE, source_bus.y0, x + MCON + M1_SIDE, row.strap_top))
+
+    # outputs up to stacked met2 buses
+    height = max(bus_nm, VIA_LAND_HEIGHT)
+    outputs_x0 = drains[0] + MCON // 2 - VIA_LAND_WIDTH // 2
+    outputs_x1 = drains[-1] + MCON // 2 + VIA_LAND_WIDTH // 2
+    drain_y0 = gate_pad.y1 + rule("m1.2") + DRAIN_BUS_GAP
+    buses = {}
+    for j, net in enumerate(nets[1:]):
+        y0 = drain_y0 + j * (height + STACK_GAP)
+        buses[net] = Rect(outputs_x0, y0, outputs_x1, y0 + height)
+        cell.add("met2", buses[net])
+    for x, device in zip(drains, order):
+        if device == 0:
+            continue
+        bus = buses[nets[device]]
+        land = row.via_landing(x, bus.y0 + snap_down((bus.height - VIA) // 2))
+        cell.add("met1", Rect(x - M1_SIDE, row.strap_bottom, x + MCON + M1_SIDE, land.y0))
+        cell.add("met1", land)
+
+    # reference down to its own bus below the source bus
+    reference = [x for x, device in zip(drains, order) if device == 0]
+    via_y = snap_down(w_nm // 2) - VIA // 2
+    bus_y1 = source_bus.y0 - STACK_GAP
+    d0 = Rect(min(reference) + MCON // 2 - VIA_LAND_WIDTH // 2, bus_y1 - height,
+              max(reference) + MCON // 2 + VIA_LAND_WIDTH // 2, bus_y1)
+    cell.add("met2", d0)
+    buses["D0"] = d0
+    for x in reference:
+        cell.add("met1", Rect(x - M1_SIDE, row.strap_bottom, x + MCON + M1_SIDE, row.strap_top))
+        cell.add("met1", row.via_landing(x, via_y))
+        cx = x + MCON // 2
+        cell.add("met2", Rect(cx - VIA // 2 - rule("m2.4"), d0.y0,
+                              cx + VIA // 2 + rule("m2.4"), via_y + VIA + rule("m2.5")))
+
+    row.draw_dummies(rows=("below",))
+    row.draw_marks()
+    ring, well = row.draw_ring(ring_nm, well_nm)
+
+    # ports
+    for net in nets:
+        cell.add_port(net, "inout", "met2", buses[net])
+    cell.add_port("G", "input", "met1", gate_pad)
+    cell.add_port("S", "inout", "met1", source_bus)
+    cell.add_port("B", "inout", "met1", ring.met1_bottom)
+    if well:
+        cell.add_port("NW", "inout", "met1", well.tap.met1_bottom)
+    cell.to_origin()
+
+
+def mirror_netlist(spec, w_nm, l_nm, ratios, dummies, deep_nwell=False):
+    """One kit device for each output, W from its ratio, and the row's dummies."""
     instances = []
     for index, ratio in enumerate(ratios):
         fingers = UNIT_FINGERS * ratio
         instances.append(Instance(f"M{index}", spec.name, (f"D{index}", "G", "S", "B"),
                                   {"W": w_nm * fingers / 1000, "L": l_nm / 1000, "nf": fingers}))
+    instances += dummy_instances(spec, w_nm, l_nm, dummies, 2)
     ports = ["G"] + [f"D{index}" for index in range(len(ratios))] + ["S", "B"]
     return ports + (["NW"] if deep_nwell else []), instances

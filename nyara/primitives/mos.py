@@ -6,8 +6,7 @@ from nyara.cell import Cell
 from nyara.devices import lookup
 from nyara.geometry import Rect, size_tag, snap_up, to_nm
 from nyara.netlist import Instance
-from nyara.primitives.fingers import (LI_END, LICON, M1_END, M1_SIDE, M1_WIDTH, MCON, VIA,
-                                      VIA_LAND_HEIGHT, VIA_LAND_WIDTH, FingerRow)
+from nyara.primitives.fingers import LI_END, LICON, M1_END, M1_SIDE, M1_WIDTH, MCON, FingerRow
 from nyara.primitives.tap_ring import WELL_RING_MIN, check_ring
 from nyara.rules import rule
 
@@ -15,6 +14,7 @@ SOURCE_BUS_GAP = 200          # source bus below the diffusion
 DRAIN_BUS_GAP = 150           # drain bus above the gate pad, beyond m1.2
 STACK_GAP = 200               # between stacked met2 drain buses
 MAX_COLUMNS = 4
+BUS = 400                     # default source and drain bus width
 
 
 def check(device, w, l, fingers, dummies, sd_columns, bus, ring_width, deep_nwell, well_ring):
@@ -48,20 +48,30 @@ def check(device, w, l, fingers, dummies, sd_columns, bus, ring_width, deep_nwel
     return spec, w_nm, l_nm, bus_nm, ring_nm, well_nm
 
 
-def mos_name(spec, w_nm, l_nm, fingers, dummies, sd_columns=1, ring_nm=None, well_nm=None):
-    """Cell name from the parameters; defaults leave no mark."""
-    name = f"mos_{spec.short}_w{size_tag(w_nm)}_l{size_tag(l_nm)}_f{fingers}_d{dummies}"
+def option_tags(spec, sd_columns=1, bus_nm=BUS, ring_nm=None, well_nm=None):
+    """Cell-name suffixes of the options; defaults leave no mark."""
+    tags = ""
     if sd_columns > 1:
-        name += f"_c{sd_columns}"
+        tags += f"_c{sd_columns}"
+    if bus_nm != BUS:
+        tags += f"_b{size_tag(bus_nm)}"
     if ring_nm is not None and ring_nm != spec.tap_width:
-        name += f"_r{size_tag(ring_nm)}"
+        tags += f"_r{size_tag(ring_nm)}"
     if well_nm is not None:
-        name += "_dnw" if well_nm == WELL_RING_MIN else f"_dnw{size_tag(well_nm)}"
-    return name
+        tags += "_dnw" if well_nm == WELL_RING_MIN else f"_dnw{size_tag(well_nm)}"
+    return tags
+
+
+def mos_name(spec, w_nm, l_nm, fingers, dummies, sd_columns=1, ring_nm=None, well_nm=None,
+             bus_nm=BUS):
+    """Cell name from the parameters; defaults leave no mark."""
+    return (f"mos_{spec.short}_w{size_tag(w_nm)}_l{size_tag(l_nm)}_f{fingers}_d{dummies}"
+            + option_tags(spec, sd_columns, bus_nm, ring_nm, well_nm))
 
 
 def mos(device="nfet_01v8_lvt", w=1.0, l=0.35, fingers=2, dummies=1, sd_columns=1,
-        bus=0.4, ring_width=None, deep_nwell=False, well_ring=WELL_RING_MIN / 1000, name=None):
+        bus=BUS / 1000, ring_width=None, deep_nwell=False, well_ring=WELL_RING_MIN / 1000,
+        name=None):
     """A multi-finger MOS with met1 source and drain buses and its own tap ring.
 
     w is the finger width and l the gate length, both in um; the netlist gives
@@ -71,7 +81,8 @@ def mos(device="nfet_01v8_lvt", w=1.0, l=0.35, fingers=2, dummies=1, sd_columns=
     spec, w_nm, l_nm, bus_nm, ring_nm, well_nm = check(
         device, w, l, fingers, dummies, sd_columns, bus, ring_width, deep_nwell, well_ring)
     well_nm = well_nm if deep_nwell else None
-    cell = Cell(name or mos_name(spec, w_nm, l_nm, fingers, dummies, sd_columns, ring_nm, well_nm),
+    cell = Cell(name or mos_name(spec, w_nm, l_nm, fingers, dummies, sd_columns, ring_nm, well_nm,
+                              bus_nm),
                 about=f"{spec.name} {fingers} x {w} / {l} um, {dummies} dummies a side")
     draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm, ring_nm, well_nm)
     cell.port_order, cell.instances = mos_netlist(spec, w_nm, l_nm, fingers, deep_nwell)
@@ -86,22 +97,14 @@ def mos_netlist(spec, w_nm, l_nm, fingers, deep_nwell=False):
 
 
 def draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm, ring_nm,
-             well_nm=None, drain_nets=None, bus_order=None, gate_labels=None):
-    """Draw a multi-finger device; region k is a source for even k, a drain for odd k.
-
-    With drain_nets, one net for each drain region, the drains go to stacked
-    met2 buses, one for each net, lowest first in bus_order; otherwise to one
-    met1 bus D. With gate_labels, one for each finger, the cell records its
-    gates for centroid checks.
-    """
+             well_nm=None):
+    """Draw a multi-finger device; region k is a source for even k, a drain for odd k."""
     row = FingerRow(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns)
     columns = [row.region(k) for k in range(fingers + 1)]
     for x in columns:
         row.mcons(x)
     sources, drains = columns[0::2], columns[1::2]
     heads = [row.gate(k, below=False) for k in range(fingers)]
-    if gate_labels is not None:
-        cell.gates = list(zip(gate_labels, row.gate_rects, strict=True))
 
     # gate row: li bar and a met1 pad over the first source
     gate_y = row.gate_row(heads, below=False)
@@ -119,39 +122,19 @@ def draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm, ring_
     for x in sources:
         cell.add("met1", Rect(x - M1_SIDE, source_bus.y0, x + MCON + M1_SIDE, row.strap_top))
 
-    # drain straps up to their bus or buses
+    # drain straps up to their bus
     drain_y0 = gate_pad.y1 + rule("m1.2") + DRAIN_BUS_GAP
-    buses = {}
-    if drain_nets is None:
-        buses["D"] = Rect(drains[0] - M1_SIDE, drain_y0, drains[-1] + MCON + M1_SIDE,
-                          drain_y0 + bus_nm)
-        for x in drains:
-            cell.add("met1", Rect(x - M1_SIDE, row.strap_bottom, x + MCON + M1_SIDE,
-                                  buses["D"].y1))
-    else:
-        if len(drain_nets) != len(drains):
-            raise ValueError(f"{len(drain_nets)} drain nets for {len(drains)} drain regions")
-        height = max(bus_nm, VIA_LAND_HEIGHT)
-        x0 = drains[0] + MCON // 2 - VIA_LAND_WIDTH // 2
-        x1 = drains[-1] + MCON // 2 + VIA_LAND_WIDTH // 2
-        for j, net in enumerate(bus_order or dict.fromkeys(drain_nets)):
-            y0 = drain_y0 + j * (height + STACK_GAP)
-            buses[net] = Rect(x0, y0, x1, y0 + height)
-            cell.add("met2", buses[net])
-        for x, net in zip(drains, drain_nets):
-            bus = buses[net]
-            land = row.via_landing(x, bus.y0 + (bus.height - VIA) // 2)
-            cell.add("met1", Rect(x - M1_SIDE, row.strap_bottom, x + MCON + M1_SIDE, land.y0))
-            cell.add("met1", land)
+    drain_bus = Rect(drains[0] - M1_SIDE, drain_y0, drains[-1] + MCON + M1_SIDE,
+                     drain_y0 + bus_nm)
+    for x in drains:
+        cell.add("met1", Rect(x - M1_SIDE, row.strap_bottom, x + MCON + M1_SIDE, drain_bus.y1))
 
     row.draw_dummies()
     row.draw_marks()
     ring, well = row.draw_ring(ring_nm, well_nm)
 
     # ports
-    layer = "met1" if drain_nets is None else "met2"
-    for net, bus in buses.items():
-        cell.add_port(net, "inout", layer, bus)
+    cell.add_port("D", "inout", "met1", drain_bus)
     cell.add_port("G", "input", "met1", gate_pad)
     cell.add_port("S", "inout", "met1", source_bus)
     cell.add_port("B", "inout", "met1", ring.met1_bottom)

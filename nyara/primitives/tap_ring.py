@@ -65,8 +65,12 @@ def draw_ring(cell, inner, kind, width):
         cell.add("tap", piece)
     implant = "psdm" if kind == "ptap" else "nsdm"
     enclosure = rule("nsd.5a")
-    for piece in sides(inner.grow(-enclosure), outer.grow(enclosure)):
-        cell.add(implant, piece)
+    if min(inner.width, inner.height) - 2 * enclosure < rule("nsdm.1"):
+        # an implant hole under the implant spacing is filled
+        cell.add(implant, outer.grow(enclosure))
+    else:
+        for piece in sides(inner.grow(-enclosure), outer.grow(enclosure)):
+            cell.add(implant, piece)
 
     # contacts along the centre lane
     inset = snap_down((width - LICON) // 2)
@@ -126,8 +130,10 @@ def tap_ring(kind="ptap", width=2.0, height=2.0, ring_width=0.17, deep_nwell=Fal
     ring_nm = to_nm(ring_width, "ring width")
     well_nm = to_nm(well_ring, "n-well ring width")
     check_ring(kind, ring_nm, deep_nwell, well_nm)
-    if width_nm <= 0 or height_nm <= 0:
-        raise ValueError(f"inner size {width} x {height} um must be positive")
+    least = rule("difftap.3")
+    if width_nm < least or height_nm < least:
+        raise ValueError(f"inner size {width} x {height} um is below the {least / 1000} um "
+                         "tap spacing (difftap.3) across the opening")
 
     cell = Cell(name or ring_name(kind, width_nm, height_nm, ring_nm, deep_nwell))
     ring = draw_ring(cell, Rect(0, 0, width_nm, height_nm), kind, ring_nm)
