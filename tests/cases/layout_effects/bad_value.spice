@@ -1,0 +1,7 @@
+* bad_value: one capacitor value is not a number
+.subckt bad_value D1 D2 G1 G2 S B
+Cw0 D1__label0xt0 B 4e-16
+Cw1 D2__label1xt0 B 4.0e-1x6
+Cw2 G1__label3xt0 B 9e-16
+Cw3 G2__label4xt0 B 9e-16
+.ends bad_value
