@@ -9,7 +9,7 @@ BUILD    := build
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views signoff checks decap-hand mirror-hand centroid test pytest bench res-temp clean
+.PHONY: all views signoff checks decap-hand mirror-hand centroid layout-effects test pytest bench res-temp clean
 
 all: views signoff checks
 
@@ -31,7 +31,7 @@ signoff: views
 	done; exit $$status
 
 # own checks, read from the sign-off run just made
-checks: decap-hand mirror-hand centroid
+checks: decap-hand mirror-hand centroid layout-effects
 
 decap-hand: signoff
 	$(PY) -m nyara.checks.decap_hand --config signoff/primitives.toml \
@@ -43,6 +43,12 @@ mirror-hand: signoff
 
 centroid: $(VENV)/.done
 	$(PY) -m nyara.checks.centroid
+
+# diffusion stress of the drawn fingers at tt, and the extracted wiring capacitance of
+# each pair, for every catalogued pair and mirror row
+layout-effects: signoff
+	$(PY) -m nyara.checks.layout_effects --gds $(BUILD)/gds \
+	  --netlists $(BUILD)/signoff/primitives/netlists --run $(BUILD)/checks/layout_effects
 
 pytest: $(VENV)/.done
 	$(PY) -m pytest -q

@@ -43,7 +43,7 @@ PRIMITIVES = [
     # mirror rows: reference first
     lambda: mirror_row("nfet_01v8_lvt", w=1.0, l=1.0, ratios=[2, 1, 2, 4], dummies=2),
     lambda: mirror_row("pfet_01v8_lvt", w=0.5, l=1.0, ratios=[1, 2, 4], dummies=2),
-    lambda: mirror_row("nfet_01v8_lvt", w=0.42, l=0.5, ratios=[2, 2], dummies=2),
+    lambda: mirror_row("nfet_01v8_lvt", w=0.42, l=0.5, ratios=[2, 2], dummies=3),
     lambda: mirror_row("pfet_01v8_lvt", w=1.745, l=3.02, ratios=[5, 2], dummies=2, bus=0.325),
 
     # MiM decap tiles and an abutted array

@@ -19,8 +19,11 @@ CASES = ROOT / "cases" / "layout_effects"
 FIXTURES = ROOT / "fixtures" / "layout_effects"
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
-PAIR = "pair_nlvt_w1p0_l0p5_f2_abba_d1"
-MIRROR = "mirror_nlvt_w0p42_l0p5_r2x2_d1"
+PAIR = "pair_nlvt_w1p0_l0p5_f4_abba_d2"
+MIRROR = "mirror_nlvt_w0p42_l0p5_r2x2_d3"
+# extracted by Magic from the layouts before the rework: dummies on islands of their own
+OLD_PAIR = "pair_nlvt_w1p0_l0p5_f2_abba_d1"
+OLD_TWO_ROWS = "pair_nlvt_w2p0_l1p0_f4_abba_baab_d1"
 
 
 def finger(label, sa, sb, w=1000, l=500):
@@ -42,7 +45,7 @@ def write_gds(path, shapes):
 # ---------------------------------------------------------------------------
 
 def test_sa_and_sb_of_the_first_a_finger_by_hand(tmp_path):
-    cell = diff_pair("nfet_01v8_lvt", w=1.0, l=0.5, fingers=2, pattern="ABBA", dummies=1)
+    cell = diff_pair("nfet_01v8_lvt", w=1.0, l=0.5, fingers=4, pattern="ABBA", dummies=2)
     path = tmp_path / f"{cell.name}.gds"
     cell.write_gds(path)
     drawn, dummies = effects.fingers(cell, path)
@@ -50,14 +53,17 @@ def test_sa_and_sb_of_the_first_a_finger_by_hand(tmp_path):
     gate = next(rect for label, rect in cell.gates if label == "A")
     assert first.gate == gate
 
-    # diffusion edges from the generator's own shapes
-    island = next(rect for layer, rect in cell.flat_shapes()
-                  if layer == "diff" and rect.contains(gate))
-    assert (first.sa, first.sb) == (gate.x0 - island.x0, island.x1 - gate.x1)
+    # diffusion edges from the generator's own shapes: one diffusion through the dummies
+    islands = [rect for layer, rect in cell.flat_shapes() if layer == "diff"]
+    assert len(islands) == 1
+    assert (first.sa, first.sb) == (gate.x0 - islands[0].x0, islands[0].x1 - gate.x1)
 
-    # one contact column is 290 nm wide, the pitch is L + 290 nm, A is the first of four
-    assert (first.sa, first.sb) == (290, 3 * (500 + 290) + 290)
-    assert len(drawn) == 4 and dummies == 2
+    # by hand: one contact column is 290 nm wide and the pitch is L + 290 nm; the first A
+    # gate sits past the end column and two dummies, and 12 gates with 13 columns make
+    # the diffusion 12 * 500 + 13 * 290 = 9770 nm long
+    assert first.sa == 290 + 2 * (500 + 290) == 1870
+    assert first.sb == 9770 - 1870 - 500 == 7400
+    assert len(drawn) == 8 and dummies == 4
 
 
 def test_pair_and_mirror_kinds():
@@ -184,7 +190,7 @@ def test_bad_netlist_fails(case, message):
 
 
 def test_extracted_netlist_reads():
-    path = FIXTURES / "pair_nlvt_w2p0_l1p0_f4_abba_baab_d1.spice"
+    path = FIXTURES / f"{OLD_TWO_ROWS}.spice"
     (d1, d2), (g1, g2) = effects.caps_figures(path)
     for net, total, to_body in (d1, d2, g1, g2):
         assert 0 < to_body < total, net
@@ -203,10 +209,19 @@ def test_command_line_refuses_other_cells(argv):
 
 
 def test_command_line_caps_part(capsys):
-    assert effects.main(["--part", "caps", "--cell", PAIR, "--netlists", str(FIXTURES)]) in (0, 1)
+    assert effects.main(["--part", "caps", "--cell", PAIR, "--netlists", str(FIXTURES)]) == 0
     out, err = capsys.readouterr()
     assert out.count(f"{PAIR}: D1 ") == 1 and out.count(f"{PAIR}: G1 ") == 1
     assert "could not run" not in err
+
+
+@pytest.mark.parametrize("name, d1, d2", [(OLD_PAIR, 1.56, 0.58), (OLD_TWO_ROWS, 3.29, 5.22)])
+def test_old_pairs_fail_the_caps_check(name, d1, d2):
+    """The layouts before the rework, with the D1 and D2 figures the finding quotes."""
+    rows = effects.check_caps(SimpleNamespace(name=name), FIXTURES)
+    assert not rows[0][1]
+    (first, second), _ = effects.caps_figures(FIXTURES / f"{name}.spice")
+    assert (first[1], second[1]) == pytest.approx((d1, d2), abs=0.005)
 
 
 # ---------------------------------------------------------------------------
@@ -270,7 +285,7 @@ def test_command_line_on_catalogued_cells(tmp_path, capsys):
     status = effects.main(["--gds", str(tmp_path / "gds"), "--netlists", str(FIXTURES),
                            "--run", str(tmp_path / "run"), "--cell", PAIR, "--cell", MIRROR])
     out, err = capsys.readouterr()
-    assert status in (0, 1)
+    assert status == 0, err
     assert "could not run" not in err
     assert out.count(f"{PAIR}: offset_mv = ") == 1
     assert out.count(f"{PAIR}: D1 ") == 1 and out.count(f"{PAIR}: G1 ") == 1

@@ -21,8 +21,8 @@ signoff/primitives.toml.
 |---|---|---|
 | multi-finger MOS | nyara.primitives.mos | 8 sizes of the three devices |
 | tap rings | nyara.primitives.tap_ring | 6 one-finger cells, two of each ring kind |
-| differential pair | nyara.primitives.diff_pair | 3, one of them in two rows |
-| mirror row | nyara.primitives.mirror_row | 3 |
+| differential pair | nyara.primitives.diff_pair | 4, two of them in two rows |
+| mirror row | nyara.primitives.mirror_row | 4 |
 | MiM decap tile | nyara.primitives.mim_decap | 2 tiles and a 2 x 2 array |
 | header switch | nyara.primitives.header_switch | 4 segments and a row of four |
 
@@ -81,47 +81,73 @@ ties only through it.
 
 ### 1.3 Differential Pair
 
-The pair holds devices A and B of equal size in a common-centroid order, with
-dummies at both ends of every row and its own ring. Pattern ABBA repeats along
-one row, and ABBA/BAAB sets ABBA under a mirrored BAAB, so that the two rows
-share one D1 bus. Each region of the diffusion is a drain of one device or the
-common source. The A gates are contacted above the row and the B gates below
-it, D1 leaves upward and D2 downward, and the sources meet on a met2 bar across
-the middle of the diffusion, so the wiring of A and B is mirror-symmetric.
+The pair holds devices A and B of equal size in a common-centroid order on one
+diffusion, with its own ring. A unit is two fingers that share a drain between
+two sources, so A and B alternate by units and every region between units is
+the common source. The diffusion runs on through at least two dummy gates at
+each end at the row's pitch, so that the outer units see a diffusion length
+near that of the inner ones. The kit's stress model shifts each finger's
+threshold and mobility with its distance sa and sb to the diffusion ends, which
+the extracted netlist does not carry; section 3's layout-effect check measures
+it from the drawn GDS. The dummy beside each end source has its drain on S and
+its gate, source and body on B, and the outer dummies have every terminal on B.
+Both appear in the netlist, as the field draws them, so LVS compares them.
+
+Pattern ABBA repeats along one row. One row leaves A on both ends, so A and B
+see diffusion lengths as nearly equal as the two dummies a side allow. Pattern
+ABBA/BAAB sets a second row, BAAB, above the first, turned half a turn about
+the cell's centre with A and B swapped, so every finger of A has a finger of B
+at the same sa and sb and the stress cancels. D1 and D2 run on buses of equal
+length, one above and one below the row, and G1 and G2 on bars of equal length,
+each contacted on every gate; the source pads sit on the inner sources. In two
+rows D1 and G1 join on the right, D2 and G2 on the left, and S on met3 at the
+centre.
 
 | Parameter | Meaning | Limit |
 |---|---|---|
 | device | nfet_01v8_lvt or pfet_01v8_lvt | lvt devices only |
 | w, l | finger width and gate length | as for the MOS |
-| fingers | fingers of each device | a multiple of 2 (ABBA) or 4 (ABBA/BAAB) |
+| fingers | fingers of each device | a multiple of 4 (ABBA) or 8 (ABBA/BAAB) |
 | pattern | ABBA or ABBA/BAAB | these two names |
-| dummies, sd_columns, bus, ring_width, deep_nwell, well_ring | as for the MOS | as for the MOS |
+| dummies | dummy gates at each end of each row | 2 or more |
+| sd_columns, bus, ring_width, deep_nwell, well_ring | as for the MOS | as for the MOS |
 
 The ports are D1 and D2 (met1), G1 and G2 (met2), S (met2 in one row, met3 in
-two) and B, in the netlist order D1 D2 G1 G2 S B.
+two) and B, in the netlist order D1 D2 G1 G2 S B. The netlist holds XMA and
+XMB with nf = fingers, XMDS (the dummies beside a source) and XMDB (the
+others).
 
 ```python
 from nyara.primitives.diff_pair import diff_pair
 
-pair = diff_pair("nfet_01v8_lvt", w=2.0, l=1.0, fingers=4, pattern="ABBA/BAAB")
+pair = diff_pair("nfet_01v8_lvt", w=2.0, l=1.0, fingers=8, pattern="ABBA/BAAB")
 ```
 
 ### 1.4 Mirror Row
 
 The mirror row holds a reference and outputs of integer ratios, such as
-2:1:2:4 for a reference of two units and a binary trim. A unit is two fingers
+2:1:2:4 for a reference of two units and a binary trim, on one diffusion that
+runs on through at least two dummy gates at each end. A unit is two fingers
 that share a drain. The units are dealt in mirrored pairs about the centre of
 the row, so that every output shares the reference's centroid, and the one odd
-ratio, if any, takes the centre unit. The gates are common, the sources meet on
-a met1 bus, and each output's drains go to a met2 bus of its own.
+ratio, if any, takes the centre unit. The generator then swaps mirrored pairs
+between devices while that brings each output's mean inverse diffusion length,
+1/(sa + L/2) + 1/(sb + L/2) of each finger, closer to the reference's, since
+the kit's stress model shifts each finger in proportion to it; so the edge
+units are shared out instead of going to one output. The gates are common and contacted above
+the row. The sources meet on a met1 bus below the row, the reference's drains
+on a met2 bus below that, away from the outputs, and each output's drains on a
+met2 bus of its own above the row.
 
 | Parameter | Meaning | Limit |
 |---|---|---|
 | ratios | reference first, then the outputs | whole numbers of 1 or more, at least two entries, at most one odd |
-| device, w, l, dummies, sd_columns, bus, ring_width, deep_nwell, well_ring | as for the MOS | as for the MOS |
+| dummies | dummy gates at each end | 2 or more |
+| device, w, l, sd_columns, bus, ring_width, deep_nwell, well_ring | as for the MOS | as for the MOS |
 
 The ports are G, D0 (the reference), D1 to Dn, S and B, in that order. The
-netlist holds one kit device for each output, of nf = 2 x ratio.
+netlist holds one kit device for each output, of nf = 2 x ratio, and the
+dummies as in the pair.
 
 ```python
 from nyara.primitives.mirror_row import mirror_row
@@ -323,6 +349,41 @@ fail.
 | nyara.checks.decap_hand | the decap bench's density with the kit's area formula by hand, at tt and ff_cold | 10% |
 | nyara.checks.mirror_hand | the mirror bench's output currents at tt with the finger counts drawn for each output, and the bench's printed error with the one they give | 5%, and 0.01 percentage points |
 | nyara.checks.centroid | the area-weighted centroids of each device's drawn gates, in every catalogued pair and mirror row | 5 nm, one grid step |
+| nyara.checks.layout_effects | the pair's systematic offset and each mirror output's ratio error at tt with sa and sb of every finger from the drawn GDS; the extracted D1 and D2, and G1 and G2, wiring capacitances of each pair | 1 mV, 1%, 10% apart |
+
+The layout-effect check reads each finger's gate and the diffusion it sits on
+from build/gds, and writes one ngspice bench for each cell under
+build/checks/layout_effects/CELL, with every finger a kit device of nf = 1 and
+its own sa and sb. A pair's bench holds both drains at the same voltage, with
+1.5 uA a side, and finds the input difference at which the drain currents are
+equal; a mirror's bench feeds the reference 1 uA a unit and holds every output
+at the reference's drain voltage. The capacitance part sums the extracted
+capacitors on each of D1, D2, G1 and G2 in build/signoff/primitives/netlists.
+Its tests take sa and sb of one finger by hand from its coordinates, and
+compare a pair's offset with the gate-voltage difference of two diode-connected
+fingers simulated apart. The figures below come from `make layout-effects`
+after the sign-off run of 2026-12-23.
+
+| Cell | Offset or worst ratio error | D1, D2 (fF) | G1, G2 (fF) |
+|---|---|---|---|
+| pair_nlvt_w1p0_l0p5_f4_abba_d2 | 0.733 mV | 2.208, 2.216 | 2.927, 2.924 |
+| pair_plvt_w1p0_l0p5_f8_abba_d2 | 0.601 mV | 4.773, 4.782 | 6.037, 6.033 |
+| pair_nlvt_w2p0_l1p0_f8_abba_baab_d2 | 0.000 mV | 8.045, 8.045 | 10.821, 10.821 |
+| pair_nlvt_w1p0_l1p145_f8_abba_baab_d2 | 0.000 mV | 7.247, 7.247 | 10.797, 10.796 |
+| mirror_nlvt_w1p0_l1p0_r2x1x2x4_d2 | 0.686% at D1 | | |
+| mirror_plvt_w0p5_l1p0_r1x2x4_d2 | 0.384% at D2 | | |
+| mirror_nlvt_w0p42_l0p5_r2x2_d3 | -0.579% at D1 | | |
+| mirror_plvt_w1p745_l3p02_r5x2_d2_b0p325 | -0.062% at D1 | | |
+
+The two-row pairs cancel exactly because each finger of A has one of B at the
+same sa and sb. The narrow mirror row of 0.42 um fingers missed 1% with two
+dummies a side (-1.007%), so it is catalogued with three. The same check, run
+on 2026-12-23 on the layouts drawn by the generators before this rework, where
+the dummies sat on islands of their own, gave 5.83 mV and 4.68 mV for the two
+one-row pairs, -4.86% at D3 of the 2:1:2:4 row, 2.19% at D2 of the 1:2:4 row
+and -6.56% for the 2:2 row of 0.42 um fingers. Two extracted netlists of those
+older pairs stay in tests/fixtures/layout_effects, where a test holds that the
+capacitance part fails them (D1 1.56 fF against D2 0.58 fF in one row).
 
 ## 4 Figures After Extraction
 
@@ -345,21 +406,23 @@ so the ratio falls with current density. The figures below come from
 The minimum-length sizes miss 0.95 at ss_cold. The detector's devices carry a
 few microamps, where the drop in the straps is negligible.
 
-The stretch row mirror_ratio_error holds $mirror_cell, a 2:1:2:4 row of
-nfet_01v8_lvt with 1 um fingers of 1 um length, fed 1 uA a unit, with each
-output held at the reference's drain voltage. The table below gives the worst
-output's error against its drawn ratio, from `signoff run
-signoff/primitives.toml`.
+The stretch row mirror_ratio_error holds mirror_nlvt_w1p0_l1p0_r2x1x2x4_d2, a
+2:1:2:4 row of nfet_01v8_lvt with 1 um fingers of 1 um length, fed 1 uA a
+unit, with each output held at the reference's drain voltage. The table below
+gives the worst output's error against its drawn ratio, from `signoff run
+signoff/primitives.toml` of 2026-12-23. The extracted netlist carries no sa or
+sb, so these figures hold wiring and mismatch of extraction only; the
+diffusion-stress error of the same row, 0.686%, is section 3's.
 
 | Corner | Worst error (%) |
 |---|---|
-| tt | 0.0085 |
-| tt_cold | 0.0097 |
-| tt_hot | 0.0071 |
-| ss_cold | 0.0096 |
-| ss_hot | 0.0070 |
-| ff_cold | 0.0098 |
-| ff_hot | 0.0072 |
+| tt | 0.0227 |
+| tt_cold | 0.0259 |
+| tt_hot | 0.0189 |
+| ss_cold | 0.0256 |
+| ss_hot | 0.0187 |
+| ff_cold | 0.0262 |
+| ff_hot | 0.0190 |
 
 The decap density is given in section 1.5 and the switch drive in section 1.6.
 
@@ -382,35 +445,38 @@ the sign-off run they read.
 ## 6 Generation Time
 
 The table gives the median time to draw a cell and write its three views, over
-7 runs, from `taskset -c 2 make bench` on one core of this machine.
+7 runs, from `taskset -c 2 make bench` of 2026-12-23 on one core of this
+machine.
 
 | Cell | Milliseconds |
 |---|---|
-| mos_nlvt_w1p0_l0p35_f4_d1 | 2.8 |
-| mos_nlvt_w1p0_l1p0_f4_d1 | 3.1 |
+| mos_nlvt_w1p0_l0p35_f4_d1 | 2.9 |
+| mos_nlvt_w1p0_l1p0_f4_d1 | 2.9 |
 | mos_nlvt_w0p42_l0p35_f1_d0 | 1.5 |
-| mos_nlvt_w1p0_l0p35_f4_d1_c2 | 3.1 |
-| mos_plvt_w1p0_l0p35_f4_d1 | 3.6 |
-| mos_plvt_w2p0_l1p0_f2_d2 | 5.6 |
-| mos_nnvt_w1p0_l0p5_f4_d1 | 4.7 |
-| mos_nnvt_w2p0_l0p9_f2_d0 | 3.5 |
-| mos_nlvt_w2p0_l1p0_f1_d0_r0p29 | 2.8 |
-| mos_plvt_w0p42_l0p35_f1_d0 | 2.1 |
-| mos_plvt_w2p0_l1p0_f1_d0_r0p29 | 2.7 |
-| mos_nlvt_w0p42_l0p35_f1_d0_dnw | 3.6 |
-| mos_nlvt_w2p0_l1p0_f1_d0_r0p29_dnw2p0 | 3.2 |
-| mos_nnvt_w1p0_l0p5_f1_d0_dnw | 2.7 |
-| pair_nlvt_w1p0_l0p5_f2_abba_d1 | 2.9 |
-| pair_plvt_w1p0_l0p5_f4_abba_d2 | 4.1 |
-| pair_nlvt_w2p0_l1p0_f4_abba_baab_d1 | 5.8 |
-| mirror_nlvt_w1p0_l1p0_r2x1x2x4_d1 | 9.0 |
-| mirror_plvt_w0p5_l1p0_r1x2x4_d2 | 7.5 |
-| mirror_nlvt_w0p42_l0p5_r2x2_d1 | 3.3 |
-| mim_decap_w8p0_l8p0 | 1.6 |
-| mim_decap_w10p0_l16p0 | 2.9 |
-| mim_decap_w8p0_l8p0_2x2 | 2.7 |
-| header_switch_w0p42_l0p35_f1 | 3.0 |
-| header_switch_w1p0_l0p35_f1 | 3.4 |
-| header_switch_w1p0_l0p35_f4 | 6.4 |
-| header_switch_w2p0_l0p5_f1 | 3.9 |
-| header_row_w1p0_l0p35_f1_x4 | 3.8 |
+| mos_nlvt_w1p0_l0p35_f4_d1_c2 | 3.5 |
+| mos_plvt_w1p0_l0p35_f4_d1 | 2.9 |
+| mos_plvt_w2p0_l1p0_f2_d2 | 3.5 |
+| mos_nnvt_w1p0_l0p5_f4_d1 | 3.0 |
+| mos_nnvt_w2p0_l0p9_f2_d0 | 2.4 |
+| mos_nlvt_w2p0_l1p0_f1_d0_r0p29 | 2.0 |
+| mos_plvt_w0p42_l0p35_f1_d0 | 1.4 |
+| mos_plvt_w2p0_l1p0_f1_d0_r0p29 | 1.9 |
+| mos_nlvt_w0p42_l0p35_f1_d0_dnw | 2.7 |
+| mos_nlvt_w2p0_l1p0_f1_d0_r0p29_dnw2p0 | 3.4 |
+| mos_nnvt_w1p0_l0p5_f1_d0_dnw | 3.1 |
+| pair_nlvt_w1p0_l0p5_f4_abba_d2 | 4.4 |
+| pair_plvt_w1p0_l0p5_f8_abba_d2 | 6.0 |
+| pair_nlvt_w2p0_l1p0_f8_abba_baab_d2 | 14.8 |
+| pair_nlvt_w1p0_l1p145_f8_abba_baab_d2 | 10.0 |
+| mirror_nlvt_w1p0_l1p0_r2x1x2x4_d2 | 6.9 |
+| mirror_plvt_w0p5_l1p0_r1x2x4_d2 | 5.4 |
+| mirror_nlvt_w0p42_l0p5_r2x2_d3 | 3.6 |
+| mirror_plvt_w1p745_l3p02_r5x2_d2_b0p325 | 9.3 |
+| mim_decap_w8p0_l8p0 | 1.8 |
+| mim_decap_w10p0_l16p0 | 3.9 |
+| mim_decap_w8p0_l8p0_2x2 | 3.0 |
+| header_switch_w0p42_l0p35_f1 | 3.2 |
+| header_switch_w1p0_l0p35_f1 | 3.5 |
+| header_switch_w1p0_l0p35_f4 | 6.5 |
+| header_switch_w2p0_l0p5_f1 | 4.2 |
+| header_row_w1p0_l0p35_f1_x4 | 4.1 |
