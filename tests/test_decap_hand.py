@@ -11,6 +11,13 @@ from nyara.checks import decap_hand
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "decap_hand"
 CONFIG = ROOT / "signoff" / "primitives.toml"
+KIT_LINES = ROOT / "tests" / "fixtures" / "decap_hand"
+
+
+@pytest.fixture(autouse=True)
+def kit_copy(monkeypatch):
+    """The kit's parameter lines from a copy, so a kit update cannot move these tests."""
+    monkeypatch.setenv("PDK_ROOT", str(KIT_LINES))
 
 
 def run(case, *extra):

@@ -22,11 +22,15 @@ def header_cells(built):
 
 
 def segments(built):
-    return [c for c in header_cells(built)[1] if c.name.startswith("header_switch_")]
+    chosen = [c for c in header_cells(built)[1] if c.name.startswith("header_switch_")]
+    assert chosen
+    return chosen
 
 
 def row_cells(built):
-    return [c for c in header_cells(built)[1] if c.name.startswith("header_row_")]
+    chosen = [c for c in header_cells(built)[1] if c.name.startswith("header_row_")]
+    assert chosen
+    return chosen
 
 
 def spans(cell, layer, y):

@@ -33,9 +33,10 @@ def test_catalog_has_two_tiles_and_an_array():
 def test_mim_cells_extract_without_resistance():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     own = {entry["name"]: entry.get("parasitics") for entry in config.get("cell", [])}
-    for name in config["library"]["cells"]:
-        if name.startswith("mim_decap_"):
-            assert own.get(name) == "c", name
+    names = [name for name in config["library"]["cells"] if name.startswith("mim_decap_")]
+    assert names
+    for name in names:
+        assert own.get(name) == "c", name
 
 
 # geometry

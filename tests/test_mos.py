@@ -15,7 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def test_mos_ports(built):
     _, cells = built
-    for cell in (c for c in cells if c.name.startswith("mos_")):
+    chosen = [c for c in cells if c.name.startswith("mos_")]
+    assert chosen
+    for cell in chosen:
         assert cell.port_order[:4] == ["D", "G", "S", "B"]
 
 

@@ -8,7 +8,48 @@ cascodes and start-up feeds a two-stage continuous-time comparator with 3-bit
 tail trims, which asserts DROOP when VREG falls below VREF_DROOP = 750 mV, at
 VIN from 1.2 V down to 0.9 V.
 
-## 1 Primitives
+## 1 Getting Started
+
+Two commands run everything. `make` builds every cell and signs it off, and
+`make test` runs the tests and then `make`.
+
+```
+make          # .venv, views in build/, signoff run, own checks
+make test     # pytest, then make
+```
+
+The project needs Python 3.11 and the tools below on the PATH, with the sky130A
+process kit under $PDK_ROOT. The table gives the versions the figures in this
+file were made with.
+
+| Tool | Version |
+|---|---|
+| signoff | 1.6c |
+| Magic | 8.3.629 |
+| netgen | 1.5.321 |
+| KLayout | 0.30.8 |
+| ngspice | 45 |
+| sky130A | open_pdks 1.0.493 |
+
+`signoff` is the project's sign-off command. It judges every layout and
+figure, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is on the list of open items in
+signoff/pending. The locked limits are signoff/*.limits.toml, copies of the
+lock that sits beside the project in ../shared/lock, and `signoff lock`
+compares the two. The make targets are listed below.
+
+| Command | Does |
+|---|---|
+| `make` | creates .venv, builds every GDS, netlist and pin list into build/, runs `signoff run` on every configuration in signoff/, then the own checks |
+| `make test` | runs pytest, then `make` |
+| `make layout-effects` | the diffusion-stress and wiring-capacitance check of section 3 alone, after signoff |
+| `make bench` | times the generation of every catalogued cell |
+| `make res-temp` | simulates the kit's xhigh_po resistor at -40 C, 27 C and 125 C |
+
+Only signoff/primitives.toml exists so far. The detector's configuration,
+signoff/droop_detector.toml, is written with the bias cell.
+
+## 2 Primitives
 
 Six families are drawn. Geometry is kept in integer nanometres on the 5 nm
 grid and converted to microns only when GDS is written. Every port is labelled
@@ -30,7 +71,7 @@ Every call returns a nyara.Cell, whose write_views writes the GDS, the SPICE
 subcircuit and the pin list (build/pins/CELL.pins, with each port's name,
 direction, layer and rectangle in microns).
 
-### 1.1 Multi-Finger MOS
+### 2.1 Multi-Finger MOS
 
 The MOS draws sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8_lvt and the
 native sky130_fd_pr__nfet_03v3_nvt, with the native marked by nsdm, lvtn, hvi
@@ -41,7 +82,7 @@ bus and drains up to another, past a gate row contacted on every finger.
 
 The parameters are given in microns and must lie on the 5 nm grid. A value
 past a limit is refused, with the parameter and the limit named, before
-anything is drawn.
+anything is drawn. The parameters are listed below.
 
 | Parameter | Meaning | Limit |
 |---|---|---|
@@ -67,7 +108,7 @@ cell = mos("nfet_01v8_lvt", w=1.0, l=0.35, fingers=4, dummies=1)
 cell.write_views("build")   # build/gds, build/spice, build/pins
 ```
 
-### 1.2 Tap Rings
+### 2.2 Tap Rings
 
 The tap_ring module draws the body ring of every primitive, and draws a ring on
 its own around any opening. A p-tap ring ties a p-well and an n-tap ring sits
@@ -79,7 +120,7 @@ ring under 1.43 um that would not enclose its p-well, are refused. A ring holds
 no device, so each ring kind is signed off around a one-finger mos whose body
 ties only through it.
 
-### 1.3 Differential Pair
+### 2.3 Differential Pair
 
 The pair holds devices A and B of equal size in a common-centroid order on one
 diffusion, with its own ring. A unit is two fingers that share a drain between
@@ -101,7 +142,7 @@ at the same sa and sb and the stress cancels. D1 and D2 run on buses of equal
 length, one above and one below the row, and G1 and G2 on bars of equal length,
 each contacted on every gate; the source pads sit on the inner sources. In two
 rows D1 and G1 join on the right, D2 and G2 on the left, and S on met3 at the
-centre.
+centre. The pair's parameters are listed below.
 
 | Parameter | Meaning | Limit |
 |---|---|---|
@@ -123,7 +164,7 @@ from nyara.primitives.diff_pair import diff_pair
 pair = diff_pair("nfet_01v8_lvt", w=2.0, l=1.0, fingers=8, pattern="ABBA/BAAB")
 ```
 
-### 1.4 Mirror Row
+### 2.4 Mirror Row
 
 The mirror row holds a reference and outputs of integer ratios, such as
 2:1:2:4 for a reference of two units and a binary trim, on one diffusion that
@@ -137,7 +178,7 @@ the kit's stress model shifts each finger in proportion to it; so the edge
 units are shared out instead of going to one output. The gates are common and contacted above
 the row. The sources meet on a met1 bus below the row, the reference's drains
 on a met2 bus below that, away from the outputs, and each output's drains on a
-met2 bus of its own above the row.
+met2 bus of its own above the row. The row's parameters are listed below.
 
 | Parameter | Meaning | Limit |
 |---|---|---|
@@ -155,7 +196,7 @@ from nyara.primitives.mirror_row import mirror_row
 tail = mirror_row("nfet_01v8_lvt", w=1.0, l=1.0, ratios=[2, 1, 2, 4])
 ```
 
-### 1.5 MiM Decap Tile
+### 2.5 MiM Decap Tile
 
 The decap tile is one sky130_fd_pr__cap_mim_m3_1. The bottom plate is met3
 and fills the tile's boundary, and the capm top plate sits in its centre, so
@@ -165,7 +206,8 @@ that pitch merge their met3 into one shared bottom plate. An array is a cell of
 its own that places the tile as references and joins the top plates with one
 met4 sheet.
 
-The parameters are given in microns and must lie on the 5 nm grid.
+The parameters are given in microns, must lie on the 5 nm grid and are listed
+below.
 
 | Parameter | Meaning | Limit |
 |---|---|---|
@@ -196,45 +238,9 @@ tile = mim_decap(width=8.0, length=8.0)
 array = mim_decap(width=8.0, length=8.0, columns=2, rows=2)
 ```
 
-The density row decap_density asks for 1.4 fF/um2 or more over the whole
-footprint. The decap bench drives the tile's top plate with 1 V of AC at 1 MHz
-and divides the extracted capacitance by the boundary area. The table below
-gives the figures of mim_decap_w8p0_l8p0 (78.1456 um2) from
-`signoff run signoff/primitives.toml`. The temperature does not enter the
-kit's MiM model, so the three temperatures of each process give one figure.
+The tile's density after extraction is given in section 4.3.
 
-| Corner | Cap setting | Capacitance (fF) | Density (fF/um2) |
-|---|---|---|---|
-| tt, tt_cold, tt_hot | typical | 140.09 | 1.793 |
-| ss_cold, ss_hot | high | 158.84 | 2.033 |
-| ff_cold, ff_hot | low | 122.74 | 1.571 |
-
-The other sizes were measured with `signoff sim signoff/primitives.toml decap`,
-with the deck pointed at each cell in turn.
-
-| Cell | Footprint (um2) | Density at tt (fF/um2) | Density at ff_cold (fF/um2) |
-|---|---|---|---|
-| mim_decap_w8p0_l8p0 | 78.1456 | 1.793 | 1.571 |
-| mim_decap_w10p0_l16p0 | 182.5456 | 1.886 | 1.665 |
-| mim_decap_w8p0_l8p0_2x2 | 312.5824 | 1.789 | 1.567 |
-
-`make` ends with the hand check nyara.checks.decap_hand. It reads the kit's
-sw_cap_mim_ca and sw_cap_mim_dw for each cap setting and computes
-C = ca (W + dw) (L + dw), the kit's model, which has no perimeter term. It
-compares C over the footprint with signoff's figure at tt and at ff_cold, and
-stops if the model's formula in the kit has changed. A figure more than 10%
-from the hand value fails, as does a missing or unreadable input. The
-comparison printed by `make` is given below, with densities in fF/um2.
-
-| Corner | ca (fF/um2) | dw (um) | Hand C (fF) | Hand density | Bench density | Ratio |
-|---|---|---|---|---|---|---|
-| tt | 2.00 | 0.150 | 132.845 | 1.700 | 1.793 | 1.055 |
-| ff_cold | 1.78 | 0.055 | 115.492 | 1.478 | 1.571 | 1.063 |
-
-The extracted figure is 7.2 fF above the hand value at every corner. Magic adds
-6.2 fF of wiring capacitance between the met4 and met3 plates and 1.1 fF from
-the met4 plate to the substrate, which the extracted netlist ties to ground.
-### 1.6 Header Switch
+### 2.6 Header Switch
 
 The header switch segment is a sky130_fd_pr__pfet_01v8_lvt with its source on
 VIN, its drain on VREG and its body tied to VIN through its own n-tap ring.
@@ -252,7 +258,8 @@ segment = header_switch(w=1.0, l=0.35, fingers=1)
 row = header_row(segment, 4)      # GATE0 to GATE3, one gate per segment
 ```
 
-The parameters are given in microns and must lie on the 5 nm grid.
+The parameters are given in microns, must lie on the 5 nm grid and are listed
+below.
 
 | Parameter | Meaning | Limit |
 |---|---|---|
@@ -262,7 +269,7 @@ The parameters are given in microns and must lie on the 5 nm grid.
 
 The segment's ports are listed below in subcircuit order. The netlist holds one
 kit device, `XM1 VREG GATE VIN VIN sky130_fd_pr__pfet_01v8_lvt`, with W as the
-total width, L and nf.
+total width, L and nf. The ports are listed below.
 
 | Port | Direction | Layer | Description |
 |---|---|---|---|
@@ -278,71 +285,15 @@ reaches the other segments through the abutted straps alone. The row's netlist
 instantiates the segment's subcircuit once per segment.
 
 A single finger has two contact columns in its source and its drain. A
-multi-finger segment has three, since each inner region serves two gates.
-
-#### Drive after extraction
-
-The stretch row switch_drive compares the extracted current of $switch_cell
-with that of the kit device drawn alone, with the gate at 0 V and 50 mV from
-VIN to VREG. The figures below for $switch_cell come from
-`signoff sim signoff/primitives.toml switch`.
-
-| Corner | 0.9 V | 1.2 V |
-|---|---|---|
-| tt | 0.976 | 0.959 |
-| tt_cold | 0.976 | 0.956 |
-| tt_hot | 0.975 | 0.962 |
-| ss_cold | 0.983 | 0.963 |
-| ss_hot | 0.979 | 0.967 |
-| ff_cold | 0.970 | 0.949 |
-| ff_hot | 0.971 | 0.957 |
-
-The other sizes were run with the same command, with the deck pointed at each
-cell in turn.
-
-| Cell | Worst ratio | Where |
-|---|---|---|
-| header_switch_w1p0_l0p35_f1 ($switch_cell) | 0.949 | ff_cold, 1.2 V |
-| header_switch_w0p42_l0p35_f1 | 0.944 | ff_cold, 1.2 V |
-| header_switch_w1p0_l0p35_f4 | 0.939 | ss_cold, 1.2 V |
-| header_switch_w2p0_l0p5_f1 | 0.961 | ff_cold, 1.2 V |
-
-Magic extracts each source and drain contact array as one node at its centre,
-with 585 Ohm per p-diffusion cut and 197 Ohm per square of diffusion between
-that node and the gate edge. A third column in a region beside one gate adds
-as much diffusion as it saves in contacts, and the drop in a single finger of
-L = 0.35 um stays near 5% of the channel resistance at ff_cold and 1.2 V, where
-that resistance is lowest. A multi-finger segment falls further, because its
-inner regions serve two gates and because the kit model's threshold adjustment
-follows the device's total width while each extracted finger carries only its
-own. The single fingers of L = 0.35 um miss the row at ff_cold and 1.2 V only,
-the four-finger segment misses it at seven of the fourteen points, and the
-segment of L = 0.5 um meets it everywhere.
-
-## 2 Building and Testing
-
-The project needs the installed sign-off command `signoff`, together with
-Magic, netgen, KLayout, ngspice and the sky130A process kit under $PDK_ROOT.
-`signoff` judges every layout and figure, and only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the list of open items in signoff/pending.
-
-| Command | Does |
-|---|---|
-| `make` | creates .venv, builds every GDS, netlist and pin list into build/, runs `signoff run` on every configuration in signoff/, then the own checks |
-| `make test` | runs pytest, then `make` |
-| `make bench` | times the generation of every catalogued cell |
-| `make res-temp` | simulates the kit's xhigh_po resistor at -40 C, 27 C and 125 C |
-
-Only signoff/primitives.toml exists so far. The detector's configuration,
-signoff/droop_detector.toml, is written with the bias cell.
+multi-finger segment has three, since each inner region serves two gates. The
+segment's drive after extraction is given in section 4.4.
 
 ## 3 Own Checks
 
 `make` ends with the checks below, which judge what signoff does not. Each is
 tested in tests/ with hand-made inputs in tests/cases/, including a case just
 past each limit in both directions and missing or garbled input, which must
-fail.
+fail. The checks are listed below.
 
 | Check | What it compares | Limit |
 |---|---|---|
@@ -361,19 +312,20 @@ at the reference's drain voltage. The capacitance part sums the extracted
 capacitors on each of D1, D2, G1 and G2 in build/signoff/primitives/netlists.
 Its tests take sa and sb of one finger by hand from its coordinates, and
 compare a pair's offset with the gate-voltage difference of two diode-connected
-fingers simulated apart. The figures below come from `make layout-effects`
-after the sign-off run of 2026-12-23.
+fingers simulated apart. The offsets and ratio errors below come from
+`make layout-effects` after the sign-off run of 2026-12-23, and the wiring
+capacitances are given in section 4.5.
 
-| Cell | Offset or worst ratio error | D1, D2 (fF) | G1, G2 (fF) |
-|---|---|---|---|
-| pair_nlvt_w1p0_l0p5_f4_abba_d2 | 0.733 mV | 2.208, 2.216 | 2.927, 2.924 |
-| pair_plvt_w1p0_l0p5_f8_abba_d2 | 0.601 mV | 4.773, 4.782 | 6.037, 6.033 |
-| pair_nlvt_w2p0_l1p0_f8_abba_baab_d2 | 0.000 mV | 8.045, 8.045 | 10.821, 10.821 |
-| pair_nlvt_w1p0_l1p145_f8_abba_baab_d2 | 0.000 mV | 7.247, 7.247 | 10.797, 10.796 |
-| mirror_nlvt_w1p0_l1p0_r2x1x2x4_d2 | 0.686% at D1 | | |
-| mirror_plvt_w0p5_l1p0_r1x2x4_d2 | 0.384% at D2 | | |
-| mirror_nlvt_w0p42_l0p5_r2x2_d3 | -0.579% at D1 | | |
-| mirror_plvt_w1p745_l3p02_r5x2_d2_b0p325 | -0.062% at D1 | | |
+| Cell | Offset or worst ratio error |
+|---|---|
+| pair_nlvt_w1p0_l0p5_f4_abba_d2 | 0.733 mV |
+| pair_plvt_w1p0_l0p5_f8_abba_d2 | 0.601 mV |
+| pair_nlvt_w2p0_l1p0_f8_abba_baab_d2 | 0.000 mV |
+| pair_nlvt_w1p0_l1p145_f8_abba_baab_d2 | 0.000 mV |
+| mirror_nlvt_w1p0_l1p0_r2x1x2x4_d2 | 0.686% at D1 |
+| mirror_plvt_w0p5_l1p0_r1x2x4_d2 | 0.384% at D2 |
+| mirror_nlvt_w0p42_l0p5_r2x2_d3 | -0.579% at D1 |
+| mirror_plvt_w1p745_l3p02_r5x2_d2_b0p325 | -0.062% at D1 |
 
 The two-row pairs cancel exactly because each finger of A has one of B at the
 same sa and sb. The narrow mirror row of 0.42 um fingers missed 1% with two
@@ -385,34 +337,43 @@ and -6.56% for the 2:2 row of 0.42 um fingers. Two extracted netlists of those
 older pairs stay in tests/fixtures/layout_effects, where a test holds that the
 capacitance part fails them (D1 1.56 fF against D2 0.58 fF in one row).
 
+
 ## 4 Figures After Extraction
 
-The stretch row mos_drive compares the extracted drain current of $mos_cell
-with that of the kit device drawn alone, with gate and drain at VIN. Magic
-gives each n-diffusion contact 185 Ohm and each p-diffusion contact 585 Ohm,
-so the ratio falls with current density. The figures below come from
-`signoff sim signoff/primitives.toml mos` over all seven corners at 0.9 V and
-1.2 V, with the deck and the cell list pointed at each cell in turn.
+Every figure in this section comes from the extracted netlists of the sign-off
+run of 2026-12-23 (`signoff run signoff/primitives.toml`, on the clean clone
+that CI ran), read from build/signoff/primitives/spec/values.csv. Only the
+cell that each bench names is characterised. Other sizes are not, because no
+make target runs the benches on them, and the tables of other sizes that an
+earlier version of this file gave were removed for that reason.
 
-| Cell | Worst ratio | Where |
+### 4.1 MOS Drive
+
+The stretch row mos_drive compares the extracted drain current of
+mos_nlvt_w1p0_l1p0_f4_d1 with that of the kit device drawn alone, with gate and
+drain at VIN. Magic gives each n-diffusion contact 185 Ohm and each
+p-diffusion contact 585 Ohm, so the ratio falls with current density. The
+ratios are given below.
+
+| Corner | 0.9 V | 1.2 V |
 |---|---|---|
-| mos_nlvt_w1p0_l1p0_f4_d1 ($mos_cell) | 0.970 | ss_cold, 1.2 V |
-| mos_nlvt_w1p0_l0p5_f4_d1 | 0.952 | ss_cold, 1.2 V |
-| mos_nlvt_w1p0_l0p35_f4_d1_c2 | 0.945 | ss_cold, 0.9 V |
-| mos_nlvt_w1p0_l0p35_f4_d1 | 0.940 | ss_cold, 0.9 V |
-| mos_nlvt_w2p0_l0p35_f4_d1 | 0.928 | ss_cold, 1.2 V |
-| mos_nlvt_w0p5_l0p35_f8_d1 | 0.890 | ss_cold, 0.9 V |
+| tt | 0.988 | 0.981 |
+| tt_cold | 0.985 | 0.976 |
+| tt_hot | 0.990 | 0.986 |
+| ss_cold | 0.972 | 0.970 |
+| ss_hot | 0.981 | 0.981 |
+| ff_cold | 0.996 | 0.981 |
+| ff_hot | 0.999 | 0.991 |
 
-The minimum-length sizes miss 0.95 at ss_cold. The detector's devices carry a
-few microamps, where the drop in the straps is negligible.
+### 4.2 Mirror Ratio
 
 The stretch row mirror_ratio_error holds mirror_nlvt_w1p0_l1p0_r2x1x2x4_d2, a
 2:1:2:4 row of nfet_01v8_lvt with 1 um fingers of 1 um length, fed 1 uA a
 unit, with each output held at the reference's drain voltage. The table below
-gives the worst output's error against its drawn ratio, from `signoff run
-signoff/primitives.toml` of 2026-12-23. The extracted netlist carries no sa or
-sb, so these figures hold wiring and mismatch of extraction only; the
-diffusion-stress error of the same row, 0.686%, is section 3's.
+gives the worst output's error against its drawn ratio. The extracted netlist
+carries no sa or sb, so these figures hold the wiring only. The
+diffusion-stress error of the same row, 0.686%, is given in section 3. The
+worst errors are listed below.
 
 | Corner | Worst error (%) |
 |---|---|
@@ -424,7 +385,73 @@ diffusion-stress error of the same row, 0.686%, is section 3's.
 | ff_cold | 0.0262 |
 | ff_hot | 0.0190 |
 
-The decap density is given in section 1.5 and the switch drive in section 1.6.
+### 4.3 Decap Density
+
+The density row decap_density asks for 1.4 fF/um2 or more over the whole
+footprint. The decap bench drives the tile's top plate with 1 V of AC at 1 MHz
+and divides the extracted capacitance by the boundary area. The table below
+gives the figures of mim_decap_w8p0_l8p0 (78.1456 um2). The temperature does
+not enter the kit's MiM model, so the three temperatures of each process give
+one figure, as listed below.
+
+| Corner | Cap setting | Capacitance (fF) | Density (fF/um2) |
+|---|---|---|---|
+| tt, tt_cold, tt_hot | typical | 140.09 | 1.793 |
+| ss_cold, ss_hot | high | 158.84 | 2.033 |
+| ff_cold, ff_hot | low | 122.74 | 1.571 |
+
+The hand check nyara.checks.decap_hand of section 3 reads the kit's
+sw_cap_mim_ca and sw_cap_mim_dw for each cap setting and computes
+C = ca (W + dw) (L + dw), the kit's model, which has no perimeter term. It
+stops if the model's formula in the kit has changed. Its comparison, printed by
+`make` in the same CI run, is given below with densities in fF/um2.
+
+| Corner | ca (fF/um2) | dw (um) | Hand C (fF) | Hand density | Bench density | Ratio |
+|---|---|---|---|---|---|---|
+| tt | 2.00 | 0.150 | 132.845 | 1.700 | 1.793 | 1.055 |
+| ff_cold | 1.78 | 0.055 | 115.492 | 1.478 | 1.571 | 1.063 |
+
+The extracted figure is 7.2 fF above the hand value at every corner. Magic adds
+6.2 fF of wiring capacitance between the met4 and met3 plates and 1.1 fF from
+the met4 plate to the substrate, which the extracted netlist ties to ground.
+
+### 4.4 Switch Drive
+
+The stretch row switch_drive compares the extracted current of
+header_switch_w1p0_l0p35_f1 with that of the kit device drawn alone, with the
+gate at 0 V and 50 mV from VIN to VREG. The ratios are given below.
+
+| Corner | 0.9 V | 1.2 V |
+|---|---|---|
+| tt | 0.976 | 0.959 |
+| tt_cold | 0.976 | 0.956 |
+| tt_hot | 0.975 | 0.962 |
+| ss_cold | 0.983 | 0.963 |
+| ss_hot | 0.979 | 0.967 |
+| ff_cold | 0.970 | 0.949 |
+| ff_hot | 0.971 | 0.957 |
+
+The segment misses the stretch row at ff_cold and 1.2 V only, where the
+channel resistance is lowest. Magic extracts each source and drain contact
+array as one node at its centre, with 585 Ohm per p-diffusion cut and 197 Ohm
+per square of diffusion between that node and the gate edge, and that drop is
+near 5% of the channel resistance of a finger of L = 0.35 um there. A third
+contact column in a region beside one gate adds as much diffusion as it saves
+in contacts.
+
+### 4.5 Pair Wiring Capacitance
+
+The capacitance part of nyara.checks.layout_effects sums the extracted
+capacitors on each of D1, D2, G1 and G2 of every catalogued pair, in
+`make layout-effects` after the same sign-off run, and holds each pair of
+sides within 10% of each other. The totals are given below, in fF.
+
+| Cell | D1 | D2 | G1 | G2 |
+|---|---|---|---|---|
+| pair_nlvt_w1p0_l0p5_f4_abba_d2 | 2.208 | 2.216 | 2.927 | 2.924 |
+| pair_plvt_w1p0_l0p5_f8_abba_d2 | 4.773 | 4.782 | 6.037 | 6.033 |
+| pair_nlvt_w2p0_l1p0_f8_abba_baab_d2 | 8.045 | 8.045 | 10.821 | 10.821 |
+| pair_nlvt_w1p0_l1p145_f8_abba_baab_d2 | 7.247 | 7.247 | 10.797 | 10.796 |
 
 ## 5 CI Time
 
