@@ -43,6 +43,7 @@ RULES = {
     "licon.7":      120,    # tap enclosure of licon, one direction
     "licon.8":      50,     # poly enclosure of licon
     "licon.8a":     80,     # poly enclosure of licon, one direction
+    "licon.9":      110,    # poly licon spacing to psdm
     "licon.11":     55,     # diff licon to gate spacing
     "licon.14":     190,    # poly licon to diff spacing
     "licon.15":     100,    # npc enclosure of poly licon
@@ -51,6 +52,7 @@ RULES = {
 
     # implants
     "nsd.5a":       125,    # implant enclosure of diff or tap
+    "psd.5a":       125,    # psdm enclosure of diff
     "nsdm.1":       380,    # implant spacing
     "nsdm.2":       380,    # implant width
     "lvtn.1a":      380,    # lvtn width

@@ -2,7 +2,7 @@
 # fingers.py   Gate fingers on one diffusion with dummy islands
 # ---------------------------------------------------------------------------
 
-from nyara.geometry import Rect, bounding, cut_array, snap_down, snap_up
+from nyara.geometry import GRID, Rect, bounding, cut_array, snap_down, snap_up
 from nyara.primitives.tap_ring import draw_deep_nwell, draw_ring
 from nyara.rules import rule
 
@@ -10,19 +10,20 @@ LICON = rule("licon.1")
 LICON_SPACE = rule("licon.2")
 MCON = rule("ct.1")
 VIA = rule("via.1a")
-GATE_TO_LICON = 60            # licon.11 plus a grid step
+GATE_TO_LICON = rule("licon.11") + GRID
 DIFF_TO_LICON = rule("licon.5c")
 LI_END = rule("li.5")
 M1_SIDE = rule("m1.4")
 M1_END = rule("m1.5")
 M1_WIDTH = MCON + 2 * M1_SIDE
-GATE_ROW = 235                # poly licon beyond the diffusion: licon.9 plus psd.5a
+GATE_ROW = rule("licon.9") + rule("psd.5a")    # poly licon beyond the diffusion
 LVID_OVER_GATE = 100
 THICK_MARK = 185              # hvi around the ring, as the kit's generator draws it
 NPC = rule("licon.15")
 
-# met1 landing of a via1 on a strap: via.4a across, via.5a along
-VIA_LAND_WIDTH = VIA + 2 * 70
+# met1 landing of a via1 on a strap: 70 nm a side across, above via.4a, and via.5a along
+VIA_LAND_SIDE = 70
+VIA_LAND_WIDTH = VIA + 2 * VIA_LAND_SIDE
 VIA_LAND_HEIGHT = VIA + 2 * rule("via.5a")
 
 
