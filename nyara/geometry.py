@@ -101,3 +101,19 @@ def cut_array(span0, span1, size, space, margin):
     used = count * size + (count - 1) * space
     start = span0 + margin + snap_down((room - used) // 2)
     return [start + i * (size + space) for i in range(count)]
+
+
+def draw_cuts(cell, layer, area, size, space, margin, optional=False):
+    """Square cuts packed and centred inside `area`, drawn on `layer`; returns them, rows first.
+
+    margin is the enclosure on every side, or an (x, y) pair. An area too small
+    for one cut is refused unless optional.
+    """
+    margin_x, margin_y = margin if isinstance(margin, tuple) else (margin, margin)
+    cuts = [cell.add(layer, Rect(x, y, x + size, y + size))
+            for y in cut_array(area.y0, area.y1, size, space, margin_y)
+            for x in cut_array(area.x0, area.x1, size, space, margin_x)]
+    if not cuts and not optional:
+        raise ValueError(f"{cell.name}: no {layer} cut of {size} nm fits in {area} "
+                         f"with a margin of {margin} nm")
+    return cuts

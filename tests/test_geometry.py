@@ -4,7 +4,8 @@
 
 import pytest
 
-from nyara.geometry import Rect, cut_array, to_nm
+from nyara.cell import Cell
+from nyara.geometry import Rect, bounding, cut_array, draw_cuts, to_nm
 
 
 def test_microns_on_grid_convert():
@@ -40,3 +41,33 @@ def test_cut_array_packs_and_centres():
     assert starts[0] - 0 >= 60 and 1000 - (starts[-1] + 170) >= 60
     assert cut_array(0, 289, 170, 170, 60) == []
     assert cut_array(0, 290, 170, 170, 60) == [60]
+
+
+# drawn cut arrays
+
+def test_cuts_drawn_rows_first_inside_their_margins():
+    # three columns and two rows, centred with 20 nm and 70 nm to spare
+    cell = Cell("cuts")
+    area = Rect(0, 0, 1000, 780)
+    cuts = draw_cuts(cell, "via", area, 150, 170, 85)
+    assert [rect for _, rect in cell.shapes] == cuts
+    assert [(cut.x0, cut.y0) for cut in cuts] == [(105, 155), (425, 155), (745, 155),
+                                                  (105, 475), (425, 475), (745, 475)]
+    assert bounding(cuts) == Rect(105, 155, 895, 625)
+    assert all(area.grow(-85).contains(cut) for cut in cuts)
+
+
+def test_cuts_fill_an_exact_fit():
+    # 2 cuts and 1 space across, 1 cut up, with the margins
+    cell = Cell("exact")
+    area = Rect(0, 0, 2 * 150 + 170 + 2 * 55, 150 + 2 * 85)
+    cuts = draw_cuts(cell, "via", area, 150, 170, (55, 85))
+    assert cuts == [Rect(55, 85, 205, 235), Rect(375, 85, 525, 235)]
+
+
+def test_cuts_refused_where_none_fits():
+    cell = Cell("narrow")
+    with pytest.raises(ValueError, match=r"narrow: no via cut of 150 nm fits in .* margin of 85"):
+        draw_cuts(cell, "via", Rect(0, 0, 150 + 2 * 85 - 5, 1000), 150, 170, 85)
+    assert cell.shapes == []
+    assert draw_cuts(cell, "via", Rect(0, 0, 100, 1000), 150, 170, 85, optional=True) == []

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 from nyara.cell import Cell
-from nyara.geometry import Rect, bounding, size_tag, snap_down
+from nyara.geometry import Rect, bounding, draw_cuts, size_tag, snap_down
 from nyara.netlist import Instance
 from nyara.primitives.fingers import (LICON, M1_SIDE, MCON, VIA, VIA_LAND_HEIGHT,
                                       VIA_LAND_WIDTH, FingerRow, body_ring, tie_to_ring)
@@ -23,6 +23,7 @@ BUS_GAP = 200                 # drain buses beyond the gate bars
 ROW_GAP = 300                 # between the two rows' outermost shapes
 DEVICES = {"A": ("D1", "G1"), "B": ("D2", "G2")}
 VIA2 = rule("via2.1a")
+VIA2_SPACE = rule("via2.2")
 
 
 def check_pattern(pattern, fingers):
@@ -144,12 +145,10 @@ def draw_two_rows(cell, spec, w_nm, l_nm, rows, dummies, sd_columns, bus_nm):
 
     # sources joined on met3 through via2 at the middle of each source bar
     x = (low["S"].x0 + low["S"].x1) // 2 - VIA2 // 2
-    cuts = [bar.y0 + snap_down((bar.height - VIA2) // 2) for bar in (low["S"], high["S"])]
-    for y in cuts:
-        cell.add("via2", Rect(x, y, x + VIA2, y + VIA2))
-    s = Rect(x - rule("m3.4"), cuts[0] - rule("m3.4"), x + VIA2 + rule("m3.4"),
-             cuts[1] + VIA2 + rule("m3.4"))
-    cell.add("met3", s)
+    cuts = []
+    for bar in (low["S"], high["S"]):
+        cuts += draw_cuts(cell, "via2", Rect(x, bar.y0, x + VIA2, bar.y1), VIA2, VIA2_SPACE, 0)
+    s = cell.add("met3", bounding(cuts).grow(rule("m3.4")))
 
     nets = {"D1": ("met1", d1), "D2": ("met1", d2), "G1": ("met2", g1),
             "G2": ("met2", g2), "S": ("met3", s)}

@@ -2,7 +2,7 @@
 # fingers.py   Gate fingers on one diffusion with dummy islands
 # ---------------------------------------------------------------------------
 
-from nyara.geometry import GRID, Rect, bounding, cut_array, snap_down, snap_up
+from nyara.geometry import GRID, Rect, bounding, cut_array, draw_cuts, snap_down, snap_up
 from nyara.primitives.tap_ring import draw_deep_nwell, draw_ring
 from nyara.rules import rule
 
@@ -84,19 +84,15 @@ class FingerRow:
         """Contacts and li1 of region k; returns the x of its mcon column."""
         index = k if island else k + self.first
         x0 = (island or self.main).x0 + index * self.pitch
-        first = x0 + GATE_TO_LICON
-        for j in range(self.sd_columns):
-            x = first + j * (LICON + LICON_SPACE)
-            for y in self.licon_y:
-                self.cell.add("licon", Rect(x, y, x + LICON, y + LICON))
-        last = first + (self.sd_columns - 1) * (LICON + LICON_SPACE) + LICON
-        self.cell.add("li1", Rect(first, self.li_y0 if li_bottom is None else li_bottom,
-                                  last, self.li_y1 if li_top is None else li_top))
+        licons = bounding(draw_cuts(self.cell, "licon", Rect(x0, 0, x0 + self.sd, self.w), LICON,
+                                    LICON_SPACE, (GATE_TO_LICON, DIFF_TO_LICON)))
+        self.cell.add("li1", Rect(licons.x0, self.li_y0 if li_bottom is None else li_bottom,
+                                  licons.x1, self.li_y1 if li_top is None else li_top))
         return x0 + self.sd // 2 - MCON // 2
 
     def mcons(self, x):
-        for y in self.mcon_y:
-            self.cell.add("mcon", Rect(x, y, x + MCON, y + MCON))
+        draw_cuts(self.cell, "mcon", Rect(x, self.li_y0 + M1_SIDE, x + MCON, self.li_y1 - M1_SIDE),
+                  MCON, rule("ct.2"), 0)
 
     def gate(self, k, below, island=None):
         """Poly of finger k with its contact head above (or below); returns the head's x."""

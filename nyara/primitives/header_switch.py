@@ -4,7 +4,7 @@
 
 from nyara.cell import Cell
 from nyara.devices import lookup
-from nyara.geometry import Rect, bounding, cut_array, size_tag
+from nyara.geometry import Rect, bounding, draw_cuts, size_tag
 from nyara.netlist import Instance
 from nyara.primitives.mos import check as mos_check
 from nyara.primitives.mos import mos
@@ -63,17 +63,6 @@ def switch_netlist(w_nm, l_nm, fingers):
     return list(PORTS), [device]
 
 
-def cuts(cell, layer, area, size, space, margin):
-    """A packed array of cuts inside `area`; returns the cuts' bounding box."""
-    drawn = []
-    for y in cut_array(area.y0, area.y1, size, space, margin):
-        for x in cut_array(area.x0, area.x1, size, space, margin):
-            drawn.append(cell.add(layer, Rect(x, y, x + size, y + size)))
-    if not drawn:
-        raise ValueError(f"{cell.name}: no {layer} fits in {area}")
-    return bounding(drawn)
-
-
 def draw_switch(cell, w_nm, l_nm, fingers):
     columns = LONE_COLUMNS if fingers == 1 else SHARED_COLUMNS
     core = mos(DEVICE.name, w=w_nm / 1000, l=l_nm / 1000, fingers=fingers, dummies=0,
@@ -92,21 +81,21 @@ def draw_switch(cell, w_nm, l_nm, fingers):
     vin_m1 = cell.add("met1", Rect(ring.x0, ring.y0, ring.x1, source_bus.y1))
     vin_m3 = Rect(box.x0, vin_m1.y0, box.x1, vin_m1.y1)
     cell.add("met2", vin_m3)
-    cuts(cell, "via", vin_m1, VIA, VIA_SPACE, VIA_MARGIN)
+    draw_cuts(cell, "via", vin_m1, VIA, VIA_SPACE, VIA_MARGIN)
 
     # via2 kept over the met1 band, clear of the neighbour's cuts at the edge
-    cuts(cell, "via2", vin_m1, VIA2, VIA2_SPACE, VIA2_MARGIN)
+    draw_cuts(cell, "via2", vin_m1, VIA2, VIA2_SPACE, VIA2_MARGIN)
 
     # VREG band: drain bus widened inside the ring, then met2 to the ring's top
     vreg_m1 = cell.add("met1", Rect(ring_inner.x0 + M1_SPACE, drain_bus.y0,
                                     ring_inner.x1 - M1_SPACE, drain_bus.y1))
     vreg_m2 = Rect(box.x0, drain_bus.y0, box.x1, ring.y1)
-    cuts(cell, "via", vreg_m1, VIA, VIA_SPACE, VIA_MARGIN)
+    draw_cuts(cell, "via", vreg_m1, VIA, VIA_SPACE, VIA_MARGIN)
 
     # gate pad raised for a via up to its met2 pin
     pad = cell.add("met1", Rect(gate_pad.x0, gate_pad.y0, gate_pad.x1,
                                 gate_pad.y0 + GATE_PAD))
-    via_box = cuts(cell, "via", pad, VIA, VIA_SPACE, VIA_MARGIN)
+    via_box = bounding(draw_cuts(cell, "via", pad, VIA, VIA_SPACE, VIA_MARGIN))
     gate_m2 = via_box.grow(VIA_MARGIN)
 
     # straps reach both cell edges, where the neighbour's continue them

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 from nyara.cell import Cell
-from nyara.geometry import Rect, cut_array, size_tag, to_nm, um
+from nyara.geometry import Rect, draw_cuts, size_tag, to_nm, um
 from nyara.netlist import Instance
 from nyara.rules import rule
 
@@ -74,11 +74,7 @@ def draw_tile(width_nm, length_nm, name=None):
     plate = cell.add("capm", Rect(EDGE, EDGE, EDGE + width_nm, EDGE + length_nm))
 
     # via3 field over the whole plate
-    columns = cut_array(plate.x0, plate.x1, VIA3, VIA3_SPACE, CAPM_OVER_VIA3)
-    rows = cut_array(plate.y0, plate.y1, VIA3, VIA3_SPACE, CAPM_OVER_VIA3)
-    for x in columns:
-        for y in rows:
-            cell.add("via3", Rect(x, y, x + VIA3, y + VIA3))
+    draw_cuts(cell, "via3", plate, VIA3, VIA3_SPACE, CAPM_OVER_VIA3)
     top = plate.grow(M4_OVER_VIA3 - CAPM_OVER_VIA3)
 
     # BOT is labelled on the met3 margin, clear of the plate

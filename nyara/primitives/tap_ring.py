@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from nyara.cell import Cell
-from nyara.geometry import Rect, cut_array, size_tag, snap_down, to_nm
+from nyara.geometry import Rect, draw_cuts, size_tag, snap_down, to_nm
 from nyara.rules import rule
 
 LICON = rule("licon.1")
@@ -78,13 +78,13 @@ def draw_ring(cell, inner, kind, width):
     li_inner = li_outer.grow(-LI_WIDTH)
     for piece in sides(li_inner, li_outer):
         cell.add("li1", piece)
-    _cuts(cell, "licon", li_inner, li_outer, LICON, rule("licon.2"), rule("licon.7"))
+    lane_cuts(cell, "licon", li_inner, li_outer, LICON, rule("licon.2"), rule("licon.7"))
 
     m1_outer = li_outer.grow(M1_OVER_MCON)
     m1_inner = li_inner.grow(-M1_OVER_MCON)
     for piece in sides(m1_inner, m1_outer):
         cell.add("met1", piece)
-    _cuts(cell, "mcon", li_inner, li_outer, MCON, rule("ct.2"), rule("m1.5"))
+    lane_cuts(cell, "mcon", li_inner, li_outer, MCON, rule("ct.2"), rule("m1.5"))
 
     bottom = Rect(m1_outer.x0, m1_outer.y0, m1_outer.x1, m1_inner.y0)
     return Ring(inner=inner, outer=outer, met1_bottom=bottom, met1_outer=m1_outer)
@@ -102,14 +102,17 @@ def draw_deep_nwell(cell, ptap_outer, well_ring):
     return DeepWell(tap=tap, well_outer=well_outer, dnwell=dnwell)
 
 
-def _cuts(cell, layer, lane_inner, lane_outer, size, space, margin):
-    """Cuts along the centre lane of a ring, rows first, then columns between them."""
+def lane_cuts(cell, layer, lane_inner, lane_outer, size, space, margin):
+    """Cuts along the centre lane of a ring, rows first, then columns between them.
+
+    A small opening leaves no room for a column between the rows.
+    """
     for y in (lane_outer.y0, lane_inner.y1):
-        for x in cut_array(lane_outer.x0, lane_outer.x1, size, space, margin):
-            cell.add(layer, Rect(x, y, x + size, y + size))
+        draw_cuts(cell, layer, Rect(lane_outer.x0, y, lane_outer.x1, y + size), size, space,
+                  (margin, 0))
     for x in (lane_outer.x0, lane_inner.x1):
-        for y in cut_array(lane_inner.y0, lane_inner.y1, size, space, space):
-            cell.add(layer, Rect(x, y, x + size, y + size))
+        draw_cuts(cell, layer, Rect(x, lane_inner.y0, x + size, lane_inner.y1), size, space,
+                  (0, space), optional=True)
 
 
 def ring_name(kind, width_nm, height_nm, ring_width_nm, deep_nwell):
