@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass, field
 
+from nyara.geometry import NM_PER_UM
+
 KIT_PREFIX = "sky130_fd_pr__"
 
 
@@ -21,6 +23,12 @@ class Instance:
                 raise ValueError(
                     f"instance {self.name}: m= on own subcircuit {self.model} "
                     "is refused; repeat the instance instead")
+
+
+def mos_instance(name, model, nets, finger_width, length, fingers, **extra):
+    """A kit MOS of `fingers` fingers, sizes in nm; W is the total width, W and L in um."""
+    params = {"W": finger_width * fingers / NM_PER_UM, "L": length / NM_PER_UM, "nf": fingers}
+    return Instance(name, model, tuple(nets), {**params, **extra})
 
 
 def number(value):

@@ -5,7 +5,7 @@
 import pytest
 from spicelib import SpiceEditor
 
-from nyara.netlist import Instance, subckt
+from nyara.netlist import Instance, instance_line, mos_instance, subckt
 from nyara.primitives.mos import mos
 
 
@@ -25,6 +25,14 @@ def test_mos_subcircuit_order_and_sizes(tmp_path):
     assert sub.get_component_nodes("XM1") == ["D", "G", "S", "B"]
     params = sub.get_component_parameters("XM1")
     assert (params["W"], params["L"], params["nf"]) == (4, 1, 2)
+
+
+def test_kit_instance_line_carries_total_width():
+    inst = mos_instance("MA", "sky130_fd_pr__nfet_01v8_lvt", ("d", "g", "s", "b"), 1000, 1145, 8)
+    assert instance_line(inst) == "XMA d g s b sky130_fd_pr__nfet_01v8_lvt W=8 L=1.145 nf=8"
+    inst = mos_instance("A_0", "sky130_fd_pr__pfet_01v8_lvt", "dgsb", 420, 350, 1, sa=0.29, sb=5.0)
+    assert instance_line(inst) == "XA_0 d g s b sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 " \
+                                  "sa=0.29 sb=5"
 
 
 def test_dummies_are_not_in_the_netlist():

@@ -17,7 +17,7 @@ import gdstk
 from nyara import catalog
 from nyara.checks.common import CheckError, parse_number, read_figures, read_text
 from nyara.geometry import NM_PER_UM, Rect
-from nyara.netlist import KIT_PREFIX, number
+from nyara.netlist import KIT_PREFIX, instance_line, mos_instance
 
 DIFF = (65, 20)
 POLY = (66, 20)
@@ -220,11 +220,10 @@ def finger_lines(fingers, model, nets, source, body):
         drain, gate = nets[finger.label]
         index = count[finger.label]
         count[finger.label] += 1
-        size = {"w": finger.gate.height, "l": finger.gate.width,
-                "sa": finger.sa, "sb": finger.sb}
-        params = " ".join(f"{key}={number(value / NM_PER_UM)}" for key, value in size.items())
-        lines.append(f"X{finger.label}_{index} {drain} {gate} {source} {body} {model} "
-                     f"nf=1 {params}")
+        device = mos_instance(f"{finger.label}_{index}", model, (drain, gate, source, body),
+                              finger.gate.height, finger.gate.width, 1,
+                              sa=finger.sa / NM_PER_UM, sb=finger.sb / NM_PER_UM)
+        lines.append(instance_line(device))
     return lines
 
 

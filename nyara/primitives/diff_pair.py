@@ -4,7 +4,7 @@
 
 from nyara.cell import Cell
 from nyara.geometry import Rect, bounding, draw_cuts, size_tag, snap_down
-from nyara.netlist import Instance
+from nyara.netlist import mos_instance
 from nyara.primitives.fingers import (LICON, M1_SIDE, MCON, VIA, VIA_LAND_HEIGHT,
                                       VIA_LAND_WIDTH, FingerRow, body_ring, tie_to_ring)
 from nyara.primitives.mos import BUS, check, option_tags
@@ -178,9 +178,8 @@ def pair_netlist(spec, w_nm, l_nm, fingers, dummies, rows=1, deep_nwell=False):
     The dummy next to each end source lies between S and the body; the rest
     have every terminal on the body.
     """
-    size = {"W": w_nm * fingers / 1000, "L": l_nm / 1000, "nf": fingers}
-    instances = [Instance("MA", spec.name, ("D1", "G1", "S", "B"), dict(size)),
-                 Instance("MB", spec.name, ("D2", "G2", "S", "B"), dict(size))]
+    instances = [mos_instance("MA", spec.name, ("D1", "G1", "S", "B"), w_nm, l_nm, fingers),
+                 mos_instance("MB", spec.name, ("D2", "G2", "S", "B"), w_nm, l_nm, fingers)]
     instances += dummy_instances(spec, w_nm, l_nm, dummies, 2 * rows)
     ports = ["D1", "D2", "G1", "G2", "S", "B"]
     return ports + (["NW"] if deep_nwell else []), instances
@@ -188,12 +187,10 @@ def pair_netlist(spec, w_nm, l_nm, fingers, dummies, rows=1, deep_nwell=False):
 
 def dummy_instances(spec, w_nm, l_nm, dummies, ends, source="S"):
     """Kit devices for the dummies at `ends` row ends of one diffusion each."""
-    inner = {"W": w_nm * ends / 1000, "L": l_nm / 1000, "nf": ends}
-    instances = [Instance("MDS", spec.name, (source, "B", "B", "B"), inner)]
+    instances = [mos_instance("MDS", spec.name, (source, "B", "B", "B"), w_nm, l_nm, ends)]
     if dummies > 1:
-        outer = ends * (dummies - 1)
-        instances.append(Instance("MDB", spec.name, ("B", "B", "B", "B"),
-                                  {"W": w_nm * outer / 1000, "L": l_nm / 1000, "nf": outer}))
+        instances.append(mos_instance("MDB", spec.name, ("B", "B", "B", "B"), w_nm, l_nm,
+                                      ends * (dummies - 1)))
     return instances
 
 

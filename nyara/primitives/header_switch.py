@@ -5,7 +5,7 @@
 from nyara.cell import Cell
 from nyara.devices import lookup
 from nyara.geometry import Rect, bounding, draw_cuts, size_tag
-from nyara.netlist import Instance
+from nyara.netlist import Instance, mos_instance
 from nyara.primitives.mos import check as mos_check
 from nyara.primitives.mos import mos
 from nyara.primitives.tap_ring import WELL_RING_MIN
@@ -58,8 +58,7 @@ def header_switch(w=1.0, l=0.35, fingers=1, name=None):
 
 def switch_netlist(w_nm, l_nm, fingers):
     """The intended circuit: one kit device, body on VIN."""
-    device = Instance("M1", DEVICE.name, ("VREG", "GATE", "VIN", "VIN"),
-                      {"W": w_nm * fingers / 1000, "L": l_nm / 1000, "nf": fingers})
+    device = mos_instance("M1", DEVICE.name, ("VREG", "GATE", "VIN", "VIN"), w_nm, l_nm, fingers)
     return list(PORTS), [device]
 
 

@@ -4,7 +4,7 @@
 
 from nyara.cell import Cell
 from nyara.geometry import Rect, size_tag, snap_down, snap_up
-from nyara.netlist import Instance
+from nyara.netlist import mos_instance
 from nyara.primitives.diff_pair import MIN_DUMMIES, UNIT_FINGERS, dummy_instances
 from nyara.primitives.fingers import (LI_END, LICON, M1_END, M1_SIDE, MCON, VIA,
                                       VIA_LAND_HEIGHT, VIA_LAND_WIDTH, FingerRow, sd_width)
@@ -230,8 +230,8 @@ def mirror_netlist(spec, w_nm, l_nm, ratios, dummies, deep_nwell=False):
     instances = []
     for index, ratio in enumerate(ratios):
         fingers = UNIT_FINGERS * ratio
-        instances.append(Instance(f"M{index}", spec.name, (f"D{index}", "G", "S", "B"),
-                                  {"W": w_nm * fingers / 1000, "L": l_nm / 1000, "nf": fingers}))
+        instances.append(mos_instance(f"M{index}", spec.name, (f"D{index}", "G", "S", "B"),
+                                      w_nm, l_nm, fingers))
     instances += dummy_instances(spec, w_nm, l_nm, dummies, 2)
     ports = ["G"] + [f"D{index}" for index in range(len(ratios))] + ["S", "B"]
     return ports + (["NW"] if deep_nwell else []), instances

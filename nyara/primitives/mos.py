@@ -5,7 +5,7 @@
 from nyara.cell import Cell
 from nyara.devices import lookup
 from nyara.geometry import Rect, size_tag, snap_up, to_nm
-from nyara.netlist import Instance
+from nyara.netlist import mos_instance
 from nyara.primitives.fingers import LI_END, LICON, M1_END, M1_SIDE, M1_WIDTH, MCON, FingerRow
 from nyara.primitives.tap_ring import WELL_RING_MIN, check_ring
 from nyara.rules import rule
@@ -91,8 +91,7 @@ def mos(device="nfet_01v8_lvt", w=1.0, l=0.35, fingers=2, dummies=1, sd_columns=
 
 def mos_netlist(spec, w_nm, l_nm, fingers, deep_nwell=False):
     """The intended circuit: one kit device of total width W; dummies are left out."""
-    device = Instance("M1", spec.name, ("D", "G", "S", "B"),
-                      {"W": w_nm * fingers / 1000, "L": l_nm / 1000, "nf": fingers})
+    device = mos_instance("M1", spec.name, ("D", "G", "S", "B"), w_nm, l_nm, fingers)
     return ["D", "G", "S", "B"] + (["NW"] if deep_nwell else []), [device]
 
 
