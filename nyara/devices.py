@@ -4,6 +4,7 @@
 
 from dataclasses import dataclass
 
+from nyara.geometry import NM_PER_UM, to_nm
 from nyara.rules import rule
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -58,8 +59,119 @@ DEVICES = {
 
 def lookup(name):
     """Device by its full kit name or by the name without the kit prefix."""
-    full = name if name.startswith(KIT_PREFIX) else KIT_PREFIX + str(name)
+    full = name if str(name).startswith(KIT_PREFIX) else KIT_PREFIX + str(name)
     if full not in DEVICES:
         known = ", ".join(sorted(DEVICES))
         raise ValueError(f"device '{name}' is not a Nyara MOS device; known devices: {known}")
     return DEVICES[full]
+
+
+# ---------------------------------------------------------------------------
+# Size limits
+# ---------------------------------------------------------------------------
+
+SD_COLUMNS_MAX = 4                                  # contact columns in a source or drain
+STRAP_WIDTH = rule("ct.1") + 2 * rule("m1.4")       # met1 over an mcon column
+WELL_RING_MIN = rule("nwell.5a") + rule("nwell.7")
+RING_KINDS = ("ptap", "ntap")
+
+# family    dummies a side at least    thick oxide drawn
+FAMILIES = {
+    "mos":    (0,                         True),
+    "pair":   (2,                         False),
+    "mirror": (2,                         True),
+}
+
+
+@dataclass(frozen=True, kw_only=True)
+class MosSize:
+    """Checked MOS parameters, lengths in nm."""
+    device: Device
+    w: int                    # finger width
+    l: int                    # gate length
+    fingers: int
+    dummies: int              # a side
+    sd_columns: int           # contact columns in each source and drain
+    bus: int                  # source and drain bus width
+    ring_width: int           # body ring tap width
+    deep_nwell: bool
+    well_ring: int | None     # n-well ring width, None without deep n-well
+
+
+def check_ring(kind, ring_width_nm, deep_nwell=False, well_ring_nm=WELL_RING_MIN):
+    """Refuse a tap ring that cannot be drawn or would not isolate its p-well."""
+    if kind not in RING_KINDS:
+        raise ValueError(f"ring kind '{kind}' is not one of {', '.join(RING_KINDS)}")
+    least = rule("licon.1")
+    if ring_width_nm < least:
+        raise ValueError(f"ring width {ring_width_nm / NM_PER_UM} um is too narrow for a "
+                         f"contact; the least is {least / NM_PER_UM} um")
+    if deep_nwell and kind != "ptap":
+        raise ValueError("the deep n-well option isolates a p-well, so it needs a ptap ring")
+    if deep_nwell and well_ring_nm < WELL_RING_MIN:
+        raise ValueError(f"n-well ring width {well_ring_nm / NM_PER_UM} um would not enclose its "
+                         f"p-well; it must overlap the deep n-well edge by "
+                         f"{rule('nwell.5a') / NM_PER_UM} um outside and "
+                         f"{rule('nwell.7') / NM_PER_UM} um inside, "
+                         f"{WELL_RING_MIN / NM_PER_UM} um in all")
+
+
+def check_count(label, value, least):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise ValueError(f"{label} = {value!r} must be a whole number of at least {least}")
+
+
+def check_mos(device, w, l, fingers, dummies, sd_columns, bus, ring_width, deep_nwell, well_ring,
+              family="mos"):
+    """Refuse MOS parameters outside the limits before anything is drawn.
+
+    Lengths are in um, ring_width None for the device's own tap width. Returns
+    the sizes in nm.
+    """
+    spec = lookup(device)
+    w_nm = to_nm(w, "finger width w")
+    l_nm = to_nm(l, "gate length l")
+    bus_nm = to_nm(bus, "bus width")
+    ring_nm = spec.tap_width if ring_width is None else to_nm(ring_width, "ring width")
+    well_nm = to_nm(well_ring, "n-well ring width")
+
+    # body ring and deep n-well
+    if not isinstance(deep_nwell, bool):
+        raise ValueError(f"deep_nwell = {deep_nwell!r} must be True or False")
+    if deep_nwell and spec.polarity != "n":
+        raise ValueError(f"deep_nwell isolates a p-well, so it needs an n-channel device, "
+                         f"not {spec.name}")
+    check_ring(spec.tap_kind, ring_nm, deep_nwell, well_nm)
+
+    # device size
+    if w_nm < spec.w_min:
+        raise ValueError(f"finger width w = {w} um is below the {spec.w_min / NM_PER_UM} um "
+                         f"minimum of {spec.name}")
+    if l_nm < spec.l_min:
+        raise ValueError(f"gate length l = {l} um is below the {spec.l_min / NM_PER_UM} um "
+                         f"minimum of {spec.name}")
+    if spec.l_max is not None and l_nm > spec.l_max:
+        raise ValueError(f"gate length l = {l} um is above the {spec.l_max / NM_PER_UM} um "
+                         f"maximum of {spec.name}, the longest its model covers")
+
+    # counts and straps
+    check_count("fingers", fingers, 1)
+    check_count("dummies", dummies, 0)
+    check_count("sd_columns", sd_columns, 1)
+    if sd_columns > SD_COLUMNS_MAX:
+        raise ValueError(f"sd_columns = {sd_columns} is above the {SD_COLUMNS_MAX} columns drawn")
+    if bus_nm < STRAP_WIDTH:
+        raise ValueError(f"bus width = {bus} um is below the {STRAP_WIDTH / NM_PER_UM} um "
+                         "strap width")
+
+    # what the family draws
+    least_dummies, thick = FAMILIES[family]
+    if spec.thick and not thick:
+        raise ValueError(f"device {spec.name} is not drawn as a {family}; use an lvt device")
+    if dummies < least_dummies:
+        raise ValueError(f"dummies = {dummies} a side is below the {least_dummies} that keep the "
+                         "outer units' diffusion length near the inner ones'")
+
+    return MosSize(device=spec, w=w_nm, l=l_nm, fingers=fingers, dummies=dummies,
+                   sd_columns=sd_columns, bus=bus_nm, ring_width=ring_nm, deep_nwell=deep_nwell,
+                   well_ring=well_nm if deep_nwell else None)

@@ -3,12 +3,12 @@
 # ---------------------------------------------------------------------------
 
 from nyara.cell import Cell
+from nyara.devices import WELL_RING_MIN, check_mos
 from nyara.geometry import Rect, bounding, draw_cuts, size_tag, snap_down
 from nyara.netlist import mos_instance
 from nyara.primitives.fingers import (LICON, M1_SIDE, MCON, VIA, VIA_LAND_HEIGHT,
                                       VIA_LAND_WIDTH, FingerRow, body_ring, tie_to_ring)
-from nyara.primitives.mos import BUS, check, option_tags
-from nyara.primitives.tap_ring import WELL_RING_MIN
+from nyara.primitives.mos import BUS, option_tags
 from nyara.rules import rule
 
 # pattern name: rows of units, each repeated to fill the fingers
@@ -17,7 +17,6 @@ PATTERNS = {
     "ABBA/BAAB": ("ABBA", "BAAB"),
 }
 UNIT_FINGERS = 2              # a unit is source, gate, drain, gate, source
-MIN_DUMMIES = 2
 STRAP_REACH = 50              # source straps beyond the diffusion, under m1.2 from the gate pads
 BUS_GAP = 200                 # drain buses beyond the gate bars
 ROW_GAP = 300                 # between the two rows' outermost shapes
@@ -50,11 +49,10 @@ def regions(units):
     return nets
 
 
-def pair_name(spec, w_nm, l_nm, fingers, pattern, dummies, sd_columns=1, bus_nm=BUS,
-              ring_nm=None, well_nm=None):
+def pair_name(size, pattern):
     tag = pattern.replace("/", "_").lower()
-    return (f"pair_{spec.short}_w{size_tag(w_nm)}_l{size_tag(l_nm)}_f{fingers}_{tag}_d{dummies}"
-            + option_tags(spec, sd_columns, bus_nm, ring_nm, well_nm))
+    return (f"pair_{size.device.short}_w{size_tag(size.w)}_l{size_tag(size.l)}_f{size.fingers}"
+            f"_{tag}_d{size.dummies}" + option_tags(size))
 
 
 def diff_pair(device="nfet_01v8_lvt", w=1.0, l=0.5, fingers=4, pattern="ABBA", dummies=2,
@@ -66,22 +64,15 @@ def diff_pair(device="nfet_01v8_lvt", w=1.0, l=0.5, fingers=4, pattern="ABBA", d
     Pattern ABBA is one row; ABBA/BAAB is ABBA under BAAB. Each row is one
     diffusion that runs on through its dummies.
     """
-    spec, w_nm, l_nm, bus_nm, ring_nm, well_nm = check(
-        device, w, l, fingers, dummies, sd_columns, bus, ring_width, deep_nwell, well_ring)
-    if spec.thick:
-        raise ValueError(f"device {spec.name} is not drawn as a pair; use an lvt device")
+    size = check_mos(device, w, l, fingers, dummies, sd_columns, bus, ring_width, deep_nwell,
+                     well_ring, family="pair")
     rows = check_pattern(pattern, fingers)
-    if dummies < MIN_DUMMIES:
-        raise ValueError(f"dummies = {dummies} a side is below the {MIN_DUMMIES} that keep the "
-                         "outer units' diffusion length near the inner ones'")
-    cell = Cell(name or pair_name(spec, w_nm, l_nm, fingers, pattern, dummies, sd_columns, bus_nm,
-                                  ring_nm, well_nm if deep_nwell else None),
-                about=f"{spec.name} pair, {fingers} fingers a side, {pattern}")
+    cell = Cell(name or pair_name(size, pattern),
+                about=f"{size.device.name} pair, {fingers} fingers a side, {pattern}")
     draw = draw_one_row if len(rows) == 1 else draw_two_rows
-    nets, gates, diff_box, ties_down, ties_up = draw(cell, spec, w_nm, l_nm, rows, dummies,
-                                                     sd_columns, bus_nm)
+    nets, gates, diff_box, ties_down, ties_up = draw(cell, size, rows)
 
-    ring, well = body_ring(cell, spec, diff_box, ring_nm, well_nm if deep_nwell else None)
+    ring, well = body_ring(cell, size.device, diff_box, size.ring_width, size.well_ring)
     tie_to_ring(cell, ring, ties_down + ties_up)
     for net in ("D1", "D2", "G1", "G2", "S"):
         layer, rect = nets[net]
@@ -91,32 +82,28 @@ def diff_pair(device="nfet_01v8_lvt", w=1.0, l=0.5, fingers=4, pattern="ABBA", d
         cell.add_port("NW", "inout", "met1", well.tap.met1_bottom)
     cell.gates = gates
     cell.to_origin()
-    cell.port_order, cell.instances = pair_netlist(spec, w_nm, l_nm, fingers, dummies,
-                                                   len(rows), deep_nwell)
+    cell.port_order, cell.instances = pair_netlist(size, len(rows))
     return cell
 
 
-def draw_one_row(cell, spec, w_nm, l_nm, rows, dummies, sd_columns, bus_nm):
-    row, straps, gates = draw_pair_row(cell, spec, w_nm, l_nm, rows[0], dummies, sd_columns,
-                                       bus_nm)
+def draw_one_row(cell, size, rows):
+    row, straps, gates = draw_pair_row(cell, size, rows[0])
     nets = {net: ("met1" if net.startswith("D") else "met2", rect) for net, rect in straps.items()}
     below = [tie for tie in row.ties if tie[1] == "below"]
     above = [tie for tie in row.ties if tie[1] == "above"]
     return nets, gates, row.main, below, above
 
 
-def draw_two_rows(cell, spec, w_nm, l_nm, rows, dummies, sd_columns, bus_nm):
+def draw_two_rows(cell, size, rows):
     """ABBA below, BAAB above it in the same orientation.
 
     Turned half a turn with A and B exchanged, the cell maps onto itself, so
     D1 and D2, and G1 and G2, see the same wiring. D1 and G1 join on the
     right, D2 and G2 on the left, and the sources on met3 up the middle.
     """
-    lower, low, low_gates = draw_pair_row(cell, spec, w_nm, l_nm, rows[0], dummies, sd_columns,
-                                          bus_nm)
+    lower, low, low_gates = draw_pair_row(cell, size, rows[0])
     scratch = Cell(cell.name + "_upper")
-    upper, high, high_gates = draw_pair_row(scratch, spec, w_nm, l_nm, rows[1], dummies,
-                                            sd_columns, bus_nm)
+    upper, high, high_gates = draw_pair_row(scratch, size, rows[1])
     lift = cell.bbox().y1 - scratch.bbox().y0 + ROW_GAP
     for layer, rect in scratch.shapes:
         cell.add(layer, rect.moved(0, lift))
@@ -138,8 +125,8 @@ def draw_two_rows(cell, spec, w_nm, l_nm, rows, dummies, sd_columns, bus_nm):
     left1 = min(rect.x0 for rect in met1) - rule("m1.2")
     right2 = max(rect.x1 for rect in met2) + rule("m2.2")
     left2 = min(rect.x0 for rect in met2) - rule("m2.2")
-    d1 = join(cell, "met1", low["D1"], high["D1"], right1, bus_nm, "right")
-    d2 = join(cell, "met1", low["D2"], high["D2"], left1, bus_nm, "left")
+    d1 = join(cell, "met1", low["D1"], high["D1"], right1, size.bus, "right")
+    d2 = join(cell, "met1", low["D2"], high["D2"], left1, size.bus, "left")
     g1 = join(cell, "met2", low["G1"], high["G1"], right2, VIA_LAND_WIDTH, "right")
     g2 = join(cell, "met2", low["G2"], high["G2"], left2, VIA_LAND_WIDTH, "left")
 
@@ -172,32 +159,34 @@ def join(cell, layer, low, high, x, width, side):
     return strap
 
 
-def pair_netlist(spec, w_nm, l_nm, fingers, dummies, rows=1, deep_nwell=False):
+def pair_netlist(size, rows=1):
     """Two kit devices of `fingers` fingers each, and the dummies of every row.
 
     The dummy next to each end source lies between S and the body; the rest
     have every terminal on the body.
     """
-    instances = [mos_instance("MA", spec.name, ("D1", "G1", "S", "B"), w_nm, l_nm, fingers),
-                 mos_instance("MB", spec.name, ("D2", "G2", "S", "B"), w_nm, l_nm, fingers)]
-    instances += dummy_instances(spec, w_nm, l_nm, dummies, 2 * rows)
+    model = size.device.name
+    instances = [mos_instance("MA", model, ("D1", "G1", "S", "B"), size.w, size.l, size.fingers),
+                 mos_instance("MB", model, ("D2", "G2", "S", "B"), size.w, size.l, size.fingers)]
+    instances += dummy_instances(size, 2 * rows)
     ports = ["D1", "D2", "G1", "G2", "S", "B"]
-    return ports + (["NW"] if deep_nwell else []), instances
+    return ports + (["NW"] if size.deep_nwell else []), instances
 
 
-def dummy_instances(spec, w_nm, l_nm, dummies, ends, source="S"):
+def dummy_instances(size, ends, source="S"):
     """Kit devices for the dummies at `ends` row ends of one diffusion each."""
-    instances = [mos_instance("MDS", spec.name, (source, "B", "B", "B"), w_nm, l_nm, ends)]
-    if dummies > 1:
-        instances.append(mos_instance("MDB", spec.name, ("B", "B", "B", "B"), w_nm, l_nm,
-                                      ends * (dummies - 1)))
+    model = size.device.name
+    instances = [mos_instance("MDS", model, (source, "B", "B", "B"), size.w, size.l, ends)]
+    if size.dummies > 1:
+        instances.append(mos_instance("MDB", model, ("B", "B", "B", "B"), size.w, size.l,
+                                      ends * (size.dummies - 1)))
     return instances
 
 
-def draw_pair_row(cell, spec, w_nm, l_nm, units, dummies, sd_columns, bus_nm):
+def draw_pair_row(cell, size, units):
     """One row of the pair; returns the FingerRow, each net's strap and the gates drawn."""
     fingers = UNIT_FINGERS * len(units)
-    row = FingerRow(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, continuous=True)
+    row = FingerRow(cell, size, fingers, continuous=True)
     nets = regions(units)
     columns = [row.region(k) for k in range(len(nets))]
     for x in columns:
@@ -226,10 +215,10 @@ def draw_pair_row(cell, spec, w_nm, l_nm, units, dummies, sd_columns, bus_nm):
         bars[DEVICES[label][1]] = bar
 
     # sources: straps over the diffusion to a met2 bar across its middle
-    middle = snap_down(w_nm // 2) - VIA // 2
+    middle = snap_down(size.w // 2) - VIA // 2
     for x in sources:
         cell.add("met1", Rect(x + MCON // 2 - VIA_LAND_WIDTH // 2, -STRAP_REACH,
-                              x + MCON // 2 + VIA_LAND_WIDTH // 2, w_nm + STRAP_REACH))
+                              x + MCON // 2 + VIA_LAND_WIDTH // 2, size.w + STRAP_REACH))
         row.via_landing(x, middle)
     source_bar = Rect(min(sources) + MCON // 2 - VIA_LAND_WIDTH // 2, middle - rule("via.5a"),
                       max(sources) + MCON // 2 + VIA_LAND_WIDTH // 2,
@@ -242,7 +231,8 @@ def draw_pair_row(cell, spec, w_nm, l_nm, units, dummies, sd_columns, bus_nm):
     drains = [(x, net) for x, net in zip(columns, nets) if net != "S"]
     x0 = min(x for x, _ in drains) - M1_SIDE
     x1 = max(x for x, _ in drains) + MCON + M1_SIDE
-    buses = {"D1": Rect(x0, top, x1, top + bus_nm), "D2": Rect(x0, bottom - bus_nm, x1, bottom)}
+    buses = {"D1": Rect(x0, top, x1, top + size.bus),
+             "D2": Rect(x0, bottom - size.bus, x1, bottom)}
     for bus in buses.values():
         cell.add("met1", bus)
     for x, net in drains:

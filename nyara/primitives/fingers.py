@@ -15,7 +15,6 @@ DIFF_TO_LICON = rule("licon.5c")
 LI_END = rule("li.5")
 M1_SIDE = rule("m1.4")
 M1_END = rule("m1.5")
-M1_WIDTH = MCON + 2 * M1_SIDE
 GATE_ROW = rule("licon.9") + rule("psd.5a")    # poly licon beyond the diffusion
 LVID_OVER_GATE = 100
 THICK_MARK = 185              # hvi around the ring, as the kit's generator draws it
@@ -41,40 +40,40 @@ class FingerRow:
     its own. Coordinates are local, with the diffusion starting at (0, 0).
     """
 
-    def __init__(self, cell, spec, w_nm, l_nm, fingers, dummies, sd_columns=1, continuous=False):
-        self.cell, self.spec = cell, spec
-        self.w, self.l = w_nm, l_nm
-        self.fingers, self.dummies = fingers, dummies
-        self.sd_columns = sd_columns
-        self.sd = sd_width(sd_columns)
-        self.pitch = l_nm + self.sd
+    def __init__(self, cell, size, fingers, continuous=False):
+        self.cell, self.spec = cell, size.device
+        self.w, self.l = size.w, size.l
+        self.fingers, self.dummies = fingers, size.dummies
+        self.sd_columns = size.sd_columns
+        self.sd = sd_width(size.sd_columns)
+        self.pitch = size.l + self.sd
         self.continuous = continuous
-        self.first = dummies if continuous else 0
+        self.first = self.dummies if continuous else 0
 
         # diffusion: one strip, or the device with a dummy island at each end
         self.dummy_islands = []
         if continuous:
-            self.main = Rect(0, 0, (fingers + 2 * dummies) * self.pitch + self.sd, w_nm)
+            self.main = Rect(0, 0, (fingers + 2 * self.dummies) * self.pitch + self.sd, self.w)
         else:
-            self.main = Rect(0, 0, fingers * self.pitch + self.sd, w_nm)
-            if dummies:
-                span = dummies * self.pitch + self.sd
-                space = spec.diff_space
-                self.dummy_islands = [Rect(-space - span, 0, -space, w_nm),
+            self.main = Rect(0, 0, fingers * self.pitch + self.sd, self.w)
+            if self.dummies:
+                span = self.dummies * self.pitch + self.sd
+                space = self.spec.diff_space
+                self.dummy_islands = [Rect(-space - span, 0, -space, self.w),
                                       Rect(self.main.x1 + space, 0,
-                                           self.main.x1 + space + span, w_nm)]
+                                           self.main.x1 + space + span, self.w)]
         self.islands = [self.main] + self.dummy_islands
         for island in self.islands:
             cell.add("diff", island)
 
         # contact rows shared by every source and drain region
-        self.licon_y = cut_array(0, w_nm, LICON, LICON_SPACE, DIFF_TO_LICON)
+        self.licon_y = cut_array(0, self.w, LICON, LICON_SPACE, DIFF_TO_LICON)
         self.li_y0 = self.licon_y[0] - LI_END
         self.li_y1 = self.licon_y[-1] + LICON + LI_END
         self.mcon_y = cut_array(self.li_y0 + M1_SIDE, self.li_y1 - M1_SIDE, MCON, rule("ct.2"), 0)
         self.strap_top = self.mcon_y[-1] + MCON + M1_END
         self.strap_bottom = self.mcon_y[0] - M1_END
-        self.top_gate_y = w_nm + GATE_ROW
+        self.top_gate_y = self.w + GATE_ROW
         self.bottom_gate_y = -GATE_ROW - LICON
         self.ties = []            # (li1 bar, "below" or "above", x of its strap to the ring)
         self.gate_rects = []

@@ -3,12 +3,10 @@
 # ---------------------------------------------------------------------------
 
 from nyara.cell import Cell
-from nyara.devices import lookup
+from nyara.devices import WELL_RING_MIN, check_mos, lookup
 from nyara.geometry import Rect, bounding, draw_cuts, size_tag
 from nyara.netlist import Instance, mos_instance
-from nyara.primitives.mos import check as mos_check
-from nyara.primitives.mos import mos
-from nyara.primitives.tap_ring import WELL_RING_MIN
+from nyara.primitives.mos import BUS, draw_mos, mos_name
 from nyara.rules import rule
 
 DEVICE = lookup("pfet_01v8_lvt")
@@ -31,14 +29,14 @@ GATE_PAD = VIA + 2 * VIA_MARGIN
 
 
 def check(w, l, fingers):
-    """Refuse bad parameters before anything is drawn; returns nm values."""
-    _, w_nm, l_nm, *_ = mos_check(DEVICE.name, w, l, fingers, 0, LONE_COLUMNS, 0.4, None,
-                                  False, WELL_RING_MIN / 1000)
-    return w_nm, l_nm
+    """Refuse bad parameters before anything is drawn; returns the checked size."""
+    columns = LONE_COLUMNS if fingers == 1 else SHARED_COLUMNS
+    return check_mos(DEVICE.name, w, l, fingers, 0, columns, BUS / 1000, None, False,
+                     WELL_RING_MIN / 1000)
 
 
-def switch_name(w_nm, l_nm, fingers):
-    return f"header_switch_w{size_tag(w_nm)}_l{size_tag(l_nm)}_f{fingers}"
+def switch_name(size):
+    return f"header_switch_w{size_tag(size.w)}_l{size_tag(size.l)}_f{size.fingers}"
 
 
 def header_switch(w=1.0, l=0.35, fingers=1, name=None):
@@ -48,24 +46,24 @@ def header_switch(w=1.0, l=0.35, fingers=1, name=None):
     to VIN. VIN runs on met2 and met3 along the bottom and VREG on met2 along
     the top, each across the whole cell, so segments abut at the cell pitch.
     """
-    w_nm, l_nm = check(w, l, fingers)
-    cell = Cell(name or switch_name(w_nm, l_nm, fingers),
+    size = check(w, l, fingers)
+    cell = Cell(name or switch_name(size),
                 about=f"{DEVICE.name} header segment {fingers} x {w} / {l} um")
-    draw_switch(cell, w_nm, l_nm, fingers)
-    cell.port_order, cell.instances = switch_netlist(w_nm, l_nm, fingers)
+    draw_switch(cell, size)
+    cell.port_order, cell.instances = switch_netlist(size)
     return cell
 
 
-def switch_netlist(w_nm, l_nm, fingers):
+def switch_netlist(size):
     """The intended circuit: one kit device, body on VIN."""
-    device = mos_instance("M1", DEVICE.name, ("VREG", "GATE", "VIN", "VIN"), w_nm, l_nm, fingers)
+    device = mos_instance("M1", DEVICE.name, ("VREG", "GATE", "VIN", "VIN"), size.w, size.l,
+                          size.fingers)
     return list(PORTS), [device]
 
 
-def draw_switch(cell, w_nm, l_nm, fingers):
-    columns = LONE_COLUMNS if fingers == 1 else SHARED_COLUMNS
-    core = mos(DEVICE.name, w=w_nm / 1000, l=l_nm / 1000, fingers=fingers, dummies=0,
-               sd_columns=columns)
+def draw_switch(cell, size):
+    core = Cell(mos_name(size))
+    draw_mos(core, size)
     for layer, rect in core.shapes:
         cell.add(layer, rect)
     box = core.bbox()

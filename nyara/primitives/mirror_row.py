@@ -3,14 +3,13 @@
 # ---------------------------------------------------------------------------
 
 from nyara.cell import Cell
+from nyara.devices import WELL_RING_MIN, check_mos
 from nyara.geometry import Rect, size_tag, snap_down, snap_up
 from nyara.netlist import mos_instance
-from nyara.primitives.diff_pair import MIN_DUMMIES, UNIT_FINGERS, dummy_instances
+from nyara.primitives.diff_pair import UNIT_FINGERS, dummy_instances
 from nyara.primitives.fingers import (LI_END, LICON, M1_END, M1_SIDE, MCON, VIA,
                                       VIA_LAND_HEIGHT, VIA_LAND_WIDTH, FingerRow, sd_width)
-from nyara.primitives.mos import (BUS, DRAIN_BUS_GAP, SOURCE_BUS_GAP, STACK_GAP, check,
-                                  option_tags)
-from nyara.primitives.tap_ring import WELL_RING_MIN
+from nyara.primitives.mos import BUS, DRAIN_BUS_GAP, SOURCE_BUS_GAP, STACK_GAP, option_tags
 from nyara.rules import rule
 
 
@@ -107,11 +106,9 @@ def order_cost(order, weights, counts):
     return round(max(gaps), 12), round(sum(gap * gap for gap in gaps), 12)
 
 
-def mirror_name(spec, w_nm, l_nm, ratios, dummies, sd_columns=1, bus_nm=BUS, ring_nm=None,
-                well_nm=None):
-    return (f"mirror_{spec.short}_w{size_tag(w_nm)}_l{size_tag(l_nm)}_"
-            f"r{'x'.join(map(str, ratios))}_d{dummies}"
-            + option_tags(spec, sd_columns, bus_nm, ring_nm, well_nm))
+def mirror_name(size, ratios):
+    return (f"mirror_{size.device.short}_w{size_tag(size.w)}_l{size_tag(size.l)}_"
+            f"r{'x'.join(map(str, ratios))}_d{size.dummies}" + option_tags(size))
 
 
 def mirror_row(device="nfet_01v8_lvt", w=1.0, l=1.0, ratios=(2, 1, 2, 4), dummies=2,
@@ -125,27 +122,20 @@ def mirror_row(device="nfet_01v8_lvt", w=1.0, l=1.0, ratios=(2, 1, 2, 4), dummie
     """
     ratios = check_ratios(ratios)
     units = sum(ratios)
-    spec, w_nm, l_nm, bus_nm, ring_nm, well_nm = check(
-        device, w, l, UNIT_FINGERS * units, dummies, sd_columns, bus, ring_width, deep_nwell,
-        well_ring)
-    if dummies < MIN_DUMMIES:
-        raise ValueError(f"dummies = {dummies} a side is below the {MIN_DUMMIES} that keep the "
-                         "outer units' diffusion length near the inner ones'")
-    cell = Cell(name or mirror_name(spec, w_nm, l_nm, ratios, dummies, sd_columns, bus_nm,
-                                    ring_nm, well_nm if deep_nwell else None),
-                about=f"{spec.name} mirror {':'.join(map(str, ratios))}, {w} / {l} um fingers")
-    sd = sd_width(sd_columns)
-    weights = diffusion_weights(units, dummies, l_nm, l_nm + sd, sd)
+    size = check_mos(device, w, l, UNIT_FINGERS * units, dummies, sd_columns, bus, ring_width,
+                     deep_nwell, well_ring, family="mirror")
+    cell = Cell(name or mirror_name(size, ratios),
+                about=f"{size.device.name} mirror {':'.join(map(str, ratios))}, "
+                      f"{w} / {l} um fingers")
+    sd = sd_width(size.sd_columns)
+    weights = diffusion_weights(units, size.dummies, size.l, size.l + sd, sd)
     order = centroid_order(ratios, weights)
-    draw_mirror(cell, spec, w_nm, l_nm, order, len(ratios), dummies, sd_columns, bus_nm,
-                ring_nm, well_nm if deep_nwell else None)
-    cell.port_order, cell.instances = mirror_netlist(spec, w_nm, l_nm, ratios, dummies,
-                                                     deep_nwell)
+    draw_mirror(cell, size, order, len(ratios))
+    cell.port_order, cell.instances = mirror_netlist(size, ratios)
     return cell
 
 
-def draw_mirror(cell, spec, w_nm, l_nm, order, outputs, dummies, sd_columns, bus_nm, ring_nm,
-                well_nm=None):
+def draw_mirror(cell, size, order, outputs):
     """Units of `order` on one diffusion; region 2j + 1 is the drain of unit j.
 
     Output drains rise on met1 to stacked met2 buses, D1 lowest. The
@@ -153,7 +143,7 @@ def draw_mirror(cell, spec, w_nm, l_nm, order, outputs, dummies, sd_columns, bus
     bus, away from the outputs.
     """
     fingers = UNIT_FINGERS * len(order)
-    row = FingerRow(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, continuous=True)
+    row = FingerRow(cell, size, fingers, continuous=True)
     columns = [row.region(k) for k in range(fingers + 1)]
     for x in columns:
         row.mcons(x)
@@ -172,13 +162,13 @@ def draw_mirror(cell, spec, w_nm, l_nm, order, outputs, dummies, sd_columns, bus
     gate_pad = Rect(pad_x0, gate_y - M1_SIDE, pad_x1, gate_y + MCON + M1_SIDE)
 
     # source straps down to their bus
-    source_bus = Rect(sources[0] - M1_SIDE, -SOURCE_BUS_GAP - bus_nm,
+    source_bus = Rect(sources[0] - M1_SIDE, -SOURCE_BUS_GAP - size.bus,
                       sources[-1] + MCON + M1_SIDE, -SOURCE_BUS_GAP)
     for x in sources:
         cell.add("met1", Rect(x - M1_SIDE, source_bus.y0, x + MCON + M1_SIDE, row.strap_top))
 
     # outputs up to stacked met2 buses
-    height = max(bus_nm, VIA_LAND_HEIGHT)
+    height = max(size.bus, VIA_LAND_HEIGHT)
     outputs_x0 = drains[0] + MCON // 2 - VIA_LAND_WIDTH // 2
     outputs_x1 = drains[-1] + MCON // 2 + VIA_LAND_WIDTH // 2
     drain_y0 = gate_pad.y1 + rule("m1.2") + DRAIN_BUS_GAP
@@ -197,7 +187,7 @@ def draw_mirror(cell, spec, w_nm, l_nm, order, outputs, dummies, sd_columns, bus
 
     # reference down to its own bus below the source bus
     reference = [x for x, device in zip(drains, order) if device == 0]
-    via_y = snap_down(w_nm // 2) - VIA // 2
+    via_y = snap_down(size.w // 2) - VIA // 2
     bus_y1 = source_bus.y0 - STACK_GAP
     d0 = Rect(min(reference) + MCON // 2 - VIA_LAND_WIDTH // 2, bus_y1 - height,
               max(reference) + MCON // 2 + VIA_LAND_WIDTH // 2, bus_y1)
@@ -212,7 +202,7 @@ def draw_mirror(cell, spec, w_nm, l_nm, order, outputs, dummies, sd_columns, bus
 
     row.draw_dummies(rows=("below",))
     row.draw_marks()
-    ring, well = row.draw_ring(ring_nm, well_nm)
+    ring, well = row.draw_ring(size.ring_width, size.well_ring)
 
     # ports
     for net in nets:
@@ -225,13 +215,12 @@ def draw_mirror(cell, spec, w_nm, l_nm, order, outputs, dummies, sd_columns, bus
     cell.to_origin()
 
 
-def mirror_netlist(spec, w_nm, l_nm, ratios, dummies, deep_nwell=False):
+def mirror_netlist(size, ratios):
     """One kit device for each output, W from its ratio, and the row's dummies."""
     instances = []
     for index, ratio in enumerate(ratios):
-        fingers = UNIT_FINGERS * ratio
-        instances.append(mos_instance(f"M{index}", spec.name, (f"D{index}", "G", "S", "B"),
-                                      w_nm, l_nm, fingers))
-    instances += dummy_instances(spec, w_nm, l_nm, dummies, 2)
+        instances.append(mos_instance(f"M{index}", size.device.name, (f"D{index}", "G", "S", "B"),
+                                      size.w, size.l, UNIT_FINGERS * ratio))
+    instances += dummy_instances(size, 2)
     ports = ["G"] + [f"D{index}" for index in range(len(ratios))] + ["S", "B"]
-    return ports + (["NW"] if deep_nwell else []), instances
+    return ports + (["NW"] if size.deep_nwell else []), instances

@@ -3,70 +3,36 @@
 # ---------------------------------------------------------------------------
 
 from nyara.cell import Cell
-from nyara.devices import lookup
-from nyara.geometry import Rect, size_tag, snap_up, to_nm
+from nyara.devices import WELL_RING_MIN, check_mos
+from nyara.geometry import Rect, size_tag, snap_up
 from nyara.netlist import mos_instance
-from nyara.primitives.fingers import LI_END, LICON, M1_END, M1_SIDE, M1_WIDTH, MCON, FingerRow
-from nyara.primitives.tap_ring import WELL_RING_MIN, check_ring
+from nyara.primitives.fingers import LI_END, LICON, M1_END, M1_SIDE, MCON, FingerRow
 from nyara.rules import rule
 
 SOURCE_BUS_GAP = 200          # source bus below the diffusion
 DRAIN_BUS_GAP = 150           # drain bus above the gate pad, beyond m1.2
 STACK_GAP = 200               # between stacked met2 drain buses
-MAX_COLUMNS = 4
 BUS = 400                     # default source and drain bus width
 
 
-def check(device, w, l, fingers, dummies, sd_columns, bus, ring_width, deep_nwell, well_ring):
-    """Refuse bad parameters before anything is drawn; returns nm values."""
-    spec = lookup(device)
-    w_nm = to_nm(w, "finger width w")
-    l_nm = to_nm(l, "gate length l")
-    bus_nm = to_nm(bus, "bus width")
-    ring_nm = spec.tap_width if ring_width is None else to_nm(ring_width, "ring width")
-    well_nm = to_nm(well_ring, "n-well ring width")
-    if deep_nwell and spec.polarity != "n":
-        raise ValueError(f"deep_nwell isolates a p-well, so it needs an n-channel device, not {spec.name}")
-    check_ring(spec.tap_kind, ring_nm, deep_nwell, well_nm)
-    if w_nm < spec.w_min:
-        raise ValueError(f"finger width w = {w} um is below the {spec.w_min / 1000} um "
-                         f"minimum of {spec.name}")
-    if l_nm < spec.l_min:
-        raise ValueError(f"gate length l = {l} um is below the {spec.l_min / 1000} um "
-                         f"minimum of {spec.name}")
-    if spec.l_max is not None and l_nm > spec.l_max:
-        raise ValueError(f"gate length l = {l} um is above the {spec.l_max / 1000} um maximum "
-                         f"of {spec.name}, the longest its model covers")
-    for label, value, least in (("fingers", fingers, 1), ("dummies", dummies, 0),
-                                ("sd_columns", sd_columns, 1)):
-        if isinstance(value, bool) or not isinstance(value, int) or value < least:
-            raise ValueError(f"{label} = {value!r} must be a whole number of at least {least}")
-    if sd_columns > MAX_COLUMNS:
-        raise ValueError(f"sd_columns = {sd_columns} is above the {MAX_COLUMNS} columns drawn")
-    if bus_nm < M1_WIDTH:
-        raise ValueError(f"bus width = {bus} um is below the {M1_WIDTH / 1000} um strap width")
-    return spec, w_nm, l_nm, bus_nm, ring_nm, well_nm
-
-
-def option_tags(spec, sd_columns=1, bus_nm=BUS, ring_nm=None, well_nm=None):
+def option_tags(size):
     """Cell-name suffixes of the options; defaults leave no mark."""
     tags = ""
-    if sd_columns > 1:
-        tags += f"_c{sd_columns}"
-    if bus_nm != BUS:
-        tags += f"_b{size_tag(bus_nm)}"
-    if ring_nm is not None and ring_nm != spec.tap_width:
-        tags += f"_r{size_tag(ring_nm)}"
-    if well_nm is not None:
-        tags += "_dnw" if well_nm == WELL_RING_MIN else f"_dnw{size_tag(well_nm)}"
+    if size.sd_columns > 1:
+        tags += f"_c{size.sd_columns}"
+    if size.bus != BUS:
+        tags += f"_b{size_tag(size.bus)}"
+    if size.ring_width != size.device.tap_width:
+        tags += f"_r{size_tag(size.ring_width)}"
+    if size.well_ring is not None:
+        tags += "_dnw" if size.well_ring == WELL_RING_MIN else f"_dnw{size_tag(size.well_ring)}"
     return tags
 
 
-def mos_name(spec, w_nm, l_nm, fingers, dummies, sd_columns=1, ring_nm=None, well_nm=None,
-             bus_nm=BUS):
+def mos_name(size):
     """Cell name from the parameters; defaults leave no mark."""
-    return (f"mos_{spec.short}_w{size_tag(w_nm)}_l{size_tag(l_nm)}_f{fingers}_d{dummies}"
-            + option_tags(spec, sd_columns, bus_nm, ring_nm, well_nm))
+    return (f"mos_{size.device.short}_w{size_tag(size.w)}_l{size_tag(size.l)}"
+            f"_f{size.fingers}_d{size.dummies}" + option_tags(size))
 
 
 def mos(device="nfet_01v8_lvt", w=1.0, l=0.35, fingers=2, dummies=1, sd_columns=1,
@@ -78,32 +44,30 @@ def mos(device="nfet_01v8_lvt", w=1.0, l=0.35, fingers=2, dummies=1, sd_columns=
     W as the total width. Ports are D G S B, and NW with deep_nwell, which sets
     the p-well of an n-channel device in deep n-well under an n-well ring.
     """
-    spec, w_nm, l_nm, bus_nm, ring_nm, well_nm = check(
-        device, w, l, fingers, dummies, sd_columns, bus, ring_width, deep_nwell, well_ring)
-    well_nm = well_nm if deep_nwell else None
-    cell = Cell(name or mos_name(spec, w_nm, l_nm, fingers, dummies, sd_columns, ring_nm, well_nm,
-                              bus_nm),
-                about=f"{spec.name} {fingers} x {w} / {l} um, {dummies} dummies a side")
-    draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm, ring_nm, well_nm)
-    cell.port_order, cell.instances = mos_netlist(spec, w_nm, l_nm, fingers, deep_nwell)
+    size = check_mos(device, w, l, fingers, dummies, sd_columns, bus, ring_width, deep_nwell,
+                     well_ring)
+    cell = Cell(name or mos_name(size),
+                about=f"{size.device.name} {fingers} x {w} / {l} um, {dummies} dummies a side")
+    draw_mos(cell, size)
+    cell.port_order, cell.instances = mos_netlist(size)
     return cell
 
 
-def mos_netlist(spec, w_nm, l_nm, fingers, deep_nwell=False):
+def mos_netlist(size):
     """The intended circuit: one kit device of total width W; dummies are left out."""
-    device = mos_instance("M1", spec.name, ("D", "G", "S", "B"), w_nm, l_nm, fingers)
-    return ["D", "G", "S", "B"] + (["NW"] if deep_nwell else []), [device]
+    device = mos_instance("M1", size.device.name, ("D", "G", "S", "B"), size.w, size.l,
+                          size.fingers)
+    return ["D", "G", "S", "B"] + (["NW"] if size.deep_nwell else []), [device]
 
 
-def draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm, ring_nm,
-             well_nm=None):
+def draw_mos(cell, size):
     """Draw a multi-finger device; region k is a source for even k, a drain for odd k."""
-    row = FingerRow(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns)
-    columns = [row.region(k) for k in range(fingers + 1)]
+    row = FingerRow(cell, size, size.fingers)
+    columns = [row.region(k) for k in range(size.fingers + 1)]
     for x in columns:
         row.mcons(x)
     sources, drains = columns[0::2], columns[1::2]
-    heads = [row.gate(k, below=False) for k in range(fingers)]
+    heads = [row.gate(k, below=False) for k in range(size.fingers)]
 
     # gate row: li bar and a met1 pad over the first source
     gate_y = row.gate_row(heads, below=False)
@@ -116,7 +80,7 @@ def draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm, ring_
     gate_pad = Rect(pad_x0, gate_y - M1_SIDE, pad_x1, gate_y + MCON + M1_SIDE)
 
     # source straps down to their bus
-    source_bus = Rect(sources[0] - M1_SIDE, -SOURCE_BUS_GAP - bus_nm,
+    source_bus = Rect(sources[0] - M1_SIDE, -SOURCE_BUS_GAP - size.bus,
                       sources[-1] + MCON + M1_SIDE, -SOURCE_BUS_GAP)
     for x in sources:
         cell.add("met1", Rect(x - M1_SIDE, source_bus.y0, x + MCON + M1_SIDE, row.strap_top))
@@ -124,13 +88,13 @@ def draw_mos(cell, spec, w_nm, l_nm, fingers, dummies, sd_columns, bus_nm, ring_
     # drain straps up to their bus
     drain_y0 = gate_pad.y1 + rule("m1.2") + DRAIN_BUS_GAP
     drain_bus = Rect(drains[0] - M1_SIDE, drain_y0, drains[-1] + MCON + M1_SIDE,
-                     drain_y0 + bus_nm)
+                     drain_y0 + size.bus)
     for x in drains:
         cell.add("met1", Rect(x - M1_SIDE, row.strap_bottom, x + MCON + M1_SIDE, drain_bus.y1))
 
     row.draw_dummies()
     row.draw_marks()
-    ring, well = row.draw_ring(ring_nm, well_nm)
+    ring, well = row.draw_ring(size.ring_width, size.well_ring)
 
     # ports
     cell.add_port("D", "inout", "met1", drain_bus)

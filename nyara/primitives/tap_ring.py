@@ -5,6 +5,7 @@
 from dataclasses import dataclass
 
 from nyara.cell import Cell
+from nyara.devices import WELL_RING_MIN, check_ring
 from nyara.geometry import Rect, draw_cuts, size_tag, snap_down, to_nm
 from nyara.rules import rule
 
@@ -12,9 +13,7 @@ LICON = rule("licon.1")
 MCON = rule("ct.1")
 LI_WIDTH = rule("li.1")
 M1_OVER_MCON = rule("m1.4")
-WELL_RING_MIN = rule("nwell.5a") + rule("nwell.7")
 WELL_GAP = 300                # p-tap ring to the n-well ring; difftap.11 with room for psdm
-KINDS = ("ptap", "ntap")
 
 
 @dataclass(frozen=True)
@@ -38,21 +37,6 @@ def sides(inner, outer):
             Rect(outer.x0, inner.y1, outer.x1, outer.y1),
             Rect(outer.x0, inner.y0, inner.x0, inner.y1),
             Rect(inner.x1, inner.y0, outer.x1, inner.y1)]
-
-
-def check_ring(kind, ring_width_nm, deep_nwell=False, well_ring_nm=WELL_RING_MIN):
-    if kind not in KINDS:
-        raise ValueError(f"ring kind '{kind}' is not one of {', '.join(KINDS)}")
-    if ring_width_nm < LICON:
-        raise ValueError(f"ring width {ring_width_nm / 1000} um is too narrow for a contact; "
-                         f"the least is {LICON / 1000} um")
-    if deep_nwell and kind != "ptap":
-        raise ValueError("the deep n-well option isolates a p-well, so it needs a ptap ring")
-    if deep_nwell and well_ring_nm < WELL_RING_MIN:
-        raise ValueError(f"n-well ring width {well_ring_nm / 1000} um would not enclose its p-well; "
-                         f"it must overlap the deep n-well edge by {rule('nwell.5a') / 1000} um "
-                         f"outside and {rule('nwell.7') / 1000} um inside, "
-                         f"{WELL_RING_MIN / 1000} um in all")
 
 
 def draw_ring(cell, inner, kind, width):
@@ -120,8 +104,8 @@ def ring_name(kind, width_nm, height_nm, ring_width_nm, deep_nwell):
     return name + ("_dnw" if deep_nwell else "")
 
 
-def tap_ring(kind="ptap", width=2.0, height=2.0, ring_width=0.17, deep_nwell=False,
-             well_ring=1.43, net="B", well_net="NW", name=None):
+def tap_ring(kind="ptap", width=2.0, height=2.0, ring_width=LICON / 1000, deep_nwell=False,
+             well_ring=WELL_RING_MIN / 1000, net="B", well_net="NW", name=None):
     """A contacted tap ring around an opening of width x height um.
 
     An ntap ring sits in its own n-well. With deep_nwell, a ptap ring sits
