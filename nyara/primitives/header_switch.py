@@ -76,8 +76,8 @@ def draw_switch(cell, size):
 
     # VIN band: ring bottom and source bus joined in met1, then met2 and met3
     vin_m1 = cell.add("met1", Rect(ring.x0, ring.y0, ring.x1, source_bus.y1))
-    vin_m3 = Rect(box.x0, vin_m1.y0, box.x1, vin_m1.y1)
-    cell.add("met2", vin_m3)
+    vin_band = Rect(box.x0, vin_m1.y0, box.x1, vin_m1.y1)
+    cell.add("met2", vin_band)
     draw_cuts(cell, "via", vin_m1, VIA, VIA_SPACE, VIA_MARGIN)
 
     # via2 kept over the met1 band, clear of the neighbour's cuts at the edge
@@ -96,7 +96,7 @@ def draw_switch(cell, size):
     gate_m2 = via_box.grow(VIA_MARGIN)
 
     # straps reach both cell edges, where the neighbour's continue them
-    cell.add_port("VIN", "power", "met3", vin_m3)
+    cell.add_port("VIN", "power", "met3", vin_band)
     cell.add_port("VREG", "output", "met2", vreg_m2)
     cell.add_port("GATE", "input", "met2", gate_m2)
     abut_implant(cell, core)
