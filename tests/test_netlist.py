@@ -35,6 +35,14 @@ def test_kit_instance_line_carries_total_width():
                                   "sa=0.29 sb=5"
 
 
+def test_about_heads_each_subcircuit():
+    cell = mos("nfet_01v8_lvt", w=1.0, l=0.35, fingers=4, dummies=1)
+    lines = cell.spice().splitlines()
+    header = lines.index(f".subckt {cell.name} D G S B")
+    assert lines[header - 1] == f"* {cell.about}"
+    assert cell.about.startswith("sky130_fd_pr__nfet_01v8_lvt 4 x 1.0 / 0.35 um")
+
+
 def test_dummies_are_not_in_the_netlist():
     text = mos("nfet_01v8_lvt", w=1.0, l=0.35, fingers=4, dummies=2).spice()
     assert sum(1 for l in text.splitlines() if l.startswith("X")) == 1
