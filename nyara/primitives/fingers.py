@@ -2,7 +2,7 @@
 # fingers.py   Gate fingers on one diffusion with dummy islands
 # ---------------------------------------------------------------------------
 
-from nyara.geometry import Rect, bounding, cut_array, snap_down, snap_up
+from nyara.geometry import GRID, Rect, bounding, cut_array, draw_cuts, snap_down, snap_up
 from nyara.primitives.tap_ring import draw_deep_nwell, draw_ring
 from nyara.rules import rule
 
@@ -10,19 +10,19 @@ LICON = rule("licon.1")
 LICON_SPACE = rule("licon.2")
 MCON = rule("ct.1")
 VIA = rule("via.1a")
-GATE_TO_LICON = 60            # licon.11 plus a grid step
+GATE_TO_LICON = rule("licon.11") + GRID
 DIFF_TO_LICON = rule("licon.5c")
 LI_END = rule("li.5")
 M1_SIDE = rule("m1.4")
 M1_END = rule("m1.5")
-M1_WIDTH = MCON + 2 * M1_SIDE
-GATE_ROW = 235                # poly licon beyond the diffusion: licon.9 plus psd.5a
+GATE_ROW = rule("licon.9") + rule("psd.5a")    # poly licon beyond the diffusion
 LVID_OVER_GATE = 100
 THICK_MARK = 185              # hvi around the ring, as the kit's generator draws it
 NPC = rule("licon.15")
 
-# met1 landing of a via1 on a strap: via.4a across, via.5a along
-VIA_LAND_WIDTH = VIA + 2 * 70
+# met1 landing of a via1 on a strap: 70 nm a side across, above via.4a, and via.5a along
+VIA_LAND_SIDE = 70
+VIA_LAND_WIDTH = VIA + 2 * VIA_LAND_SIDE
 VIA_LAND_HEIGHT = VIA + 2 * rule("via.5a")
 
 
@@ -40,40 +40,40 @@ class FingerRow:
     its own. Coordinates are local, with the diffusion starting at (0, 0).
     """
 
-    def __init__(self, cell, spec, w_nm, l_nm, fingers, dummies, sd_columns=1, continuous=False):
-        self.cell, self.spec = cell, spec
-        self.w, self.l = w_nm, l_nm
-        self.fingers, self.dummies = fingers, dummies
-        self.sd_columns = sd_columns
-        self.sd = sd_width(sd_columns)
-        self.pitch = l_nm + self.sd
+    def __init__(self, cell, size, fingers, continuous=False):
+        self.cell, self.spec = cell, size.device
+        self.w, self.l = size.w, size.l
+        self.fingers, self.dummies = fingers, size.dummies
+        self.sd_columns = size.sd_columns
+        self.sd = sd_width(size.sd_columns)
+        self.pitch = size.l + self.sd
         self.continuous = continuous
-        self.first = dummies if continuous else 0
+        self.first = self.dummies if continuous else 0
 
         # diffusion: one strip, or the device with a dummy island at each end
         self.dummy_islands = []
         if continuous:
-            self.main = Rect(0, 0, (fingers + 2 * dummies) * self.pitch + self.sd, w_nm)
+            self.main = Rect(0, 0, (fingers + 2 * self.dummies) * self.pitch + self.sd, self.w)
         else:
-            self.main = Rect(0, 0, fingers * self.pitch + self.sd, w_nm)
-            if dummies:
-                span = dummies * self.pitch + self.sd
-                space = spec.diff_space
-                self.dummy_islands = [Rect(-space - span, 0, -space, w_nm),
+            self.main = Rect(0, 0, fingers * self.pitch + self.sd, self.w)
+            if self.dummies:
+                span = self.dummies * self.pitch + self.sd
+                space = self.spec.diff_space
+                self.dummy_islands = [Rect(-space - span, 0, -space, self.w),
                                       Rect(self.main.x1 + space, 0,
-                                           self.main.x1 + space + span, w_nm)]
+                                           self.main.x1 + space + span, self.w)]
         self.islands = [self.main] + self.dummy_islands
         for island in self.islands:
             cell.add("diff", island)
 
         # contact rows shared by every source and drain region
-        self.licon_y = cut_array(0, w_nm, LICON, LICON_SPACE, DIFF_TO_LICON)
+        self.licon_y = cut_array(0, self.w, LICON, LICON_SPACE, DIFF_TO_LICON)
         self.li_y0 = self.licon_y[0] - LI_END
         self.li_y1 = self.licon_y[-1] + LICON + LI_END
         self.mcon_y = cut_array(self.li_y0 + M1_SIDE, self.li_y1 - M1_SIDE, MCON, rule("ct.2"), 0)
         self.strap_top = self.mcon_y[-1] + MCON + M1_END
         self.strap_bottom = self.mcon_y[0] - M1_END
-        self.top_gate_y = w_nm + GATE_ROW
+        self.top_gate_y = self.w + GATE_ROW
         self.bottom_gate_y = -GATE_ROW - LICON
         self.ties = []            # (li1 bar, "below" or "above", x of its strap to the ring)
         self.gate_rects = []
@@ -83,19 +83,15 @@ class FingerRow:
         """Contacts and li1 of region k; returns the x of its mcon column."""
         index = k if island else k + self.first
         x0 = (island or self.main).x0 + index * self.pitch
-        first = x0 + GATE_TO_LICON
-        for j in range(self.sd_columns):
-            x = first + j * (LICON + LICON_SPACE)
-            for y in self.licon_y:
-                self.cell.add("licon", Rect(x, y, x + LICON, y + LICON))
-        last = first + (self.sd_columns - 1) * (LICON + LICON_SPACE) + LICON
-        self.cell.add("li1", Rect(first, self.li_y0 if li_bottom is None else li_bottom,
-                                  last, self.li_y1 if li_top is None else li_top))
+        licons = bounding(draw_cuts(self.cell, "licon", Rect(x0, 0, x0 + self.sd, self.w), LICON,
+                                    LICON_SPACE, (GATE_TO_LICON, DIFF_TO_LICON)))
+        self.cell.add("li1", Rect(licons.x0, self.li_y0 if li_bottom is None else li_bottom,
+                                  licons.x1, self.li_y1 if li_top is None else li_top))
         return x0 + self.sd // 2 - MCON // 2
 
     def mcons(self, x):
-        for y in self.mcon_y:
-            self.cell.add("mcon", Rect(x, y, x + MCON, y + MCON))
+        draw_cuts(self.cell, "mcon", Rect(x, self.li_y0 + M1_SIDE, x + MCON, self.li_y1 - M1_SIDE),
+                  MCON, rule("ct.2"), 0)
 
     def gate(self, k, below, island=None):
         """Poly of finger k with its contact head above (or below); returns the head's x."""

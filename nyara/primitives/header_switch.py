@@ -3,12 +3,10 @@
 # ---------------------------------------------------------------------------
 
 from nyara.cell import Cell
-from nyara.devices import lookup
-from nyara.geometry import Rect, bounding, cut_array, size_tag
-from nyara.netlist import Instance
-from nyara.primitives.mos import check as mos_check
-from nyara.primitives.mos import mos
-from nyara.primitives.tap_ring import WELL_RING_MIN
+from nyara.devices import WELL_RING_MIN, check_mos, lookup
+from nyara.geometry import Rect, bounding, draw_cuts, size_tag
+from nyara.netlist import Instance, mos_instance
+from nyara.primitives.mos import BUS, draw_mos, mos_name
 from nyara.rules import rule
 
 DEVICE = lookup("pfet_01v8_lvt")
@@ -31,14 +29,14 @@ GATE_PAD = VIA + 2 * VIA_MARGIN
 
 
 def check(w, l, fingers):
-    """Refuse bad parameters before anything is drawn; returns nm values."""
-    _, w_nm, l_nm, *_ = mos_check(DEVICE.name, w, l, fingers, 0, LONE_COLUMNS, 0.4, None,
-                                  False, WELL_RING_MIN / 1000)
-    return w_nm, l_nm
+    """Refuse bad parameters before anything is drawn; returns the checked size."""
+    columns = LONE_COLUMNS if fingers == 1 else SHARED_COLUMNS
+    return check_mos(DEVICE.name, w, l, fingers, 0, columns, BUS / 1000, None, False,
+                     WELL_RING_MIN / 1000)
 
 
-def switch_name(w_nm, l_nm, fingers):
-    return f"header_switch_w{size_tag(w_nm)}_l{size_tag(l_nm)}_f{fingers}"
+def switch_name(size):
+    return f"header_switch_w{size_tag(size.w)}_l{size_tag(size.l)}_f{size.fingers}"
 
 
 def header_switch(w=1.0, l=0.35, fingers=1, name=None):
@@ -48,36 +46,24 @@ def header_switch(w=1.0, l=0.35, fingers=1, name=None):
     to VIN. VIN runs on met2 and met3 along the bottom and VREG on met2 along
     the top, each across the whole cell, so segments abut at the cell pitch.
     """
-    w_nm, l_nm = check(w, l, fingers)
-    cell = Cell(name or switch_name(w_nm, l_nm, fingers),
+    size = check(w, l, fingers)
+    cell = Cell(name or switch_name(size),
                 about=f"{DEVICE.name} header segment {fingers} x {w} / {l} um")
-    draw_switch(cell, w_nm, l_nm, fingers)
-    cell.port_order, cell.instances = switch_netlist(w_nm, l_nm, fingers)
+    draw_switch(cell, size)
+    cell.port_order, cell.instances = switch_netlist(size)
     return cell
 
 
-def switch_netlist(w_nm, l_nm, fingers):
+def switch_netlist(size):
     """The intended circuit: one kit device, body on VIN."""
-    device = Instance("M1", DEVICE.name, ("VREG", "GATE", "VIN", "VIN"),
-                      {"W": w_nm * fingers / 1000, "L": l_nm / 1000, "nf": fingers})
+    device = mos_instance("M1", DEVICE.name, ("VREG", "GATE", "VIN", "VIN"), size.w, size.l,
+                          size.fingers)
     return list(PORTS), [device]
 
 
-def cuts(cell, layer, area, size, space, margin):
-    """A packed array of cuts inside `area`; returns the cuts' bounding box."""
-    drawn = []
-    for y in cut_array(area.y0, area.y1, size, space, margin):
-        for x in cut_array(area.x0, area.x1, size, space, margin):
-            drawn.append(cell.add(layer, Rect(x, y, x + size, y + size)))
-    if not drawn:
-        raise ValueError(f"{cell.name}: no {layer} fits in {area}")
-    return bounding(drawn)
-
-
-def draw_switch(cell, w_nm, l_nm, fingers):
-    columns = LONE_COLUMNS if fingers == 1 else SHARED_COLUMNS
-    core = mos(DEVICE.name, w=w_nm / 1000, l=l_nm / 1000, fingers=fingers, dummies=0,
-               sd_columns=columns)
+def draw_switch(cell, size):
+    core = Cell(mos_name(size))
+    draw_mos(core, size)
     for layer, rect in core.shapes:
         cell.add(layer, rect)
     box = core.bbox()
@@ -90,27 +76,27 @@ def draw_switch(cell, w_nm, l_nm, fingers):
 
     # VIN band: ring bottom and source bus joined in met1, then met2 and met3
     vin_m1 = cell.add("met1", Rect(ring.x0, ring.y0, ring.x1, source_bus.y1))
-    vin_m3 = Rect(box.x0, vin_m1.y0, box.x1, vin_m1.y1)
-    cell.add("met2", vin_m3)
-    cuts(cell, "via", vin_m1, VIA, VIA_SPACE, VIA_MARGIN)
+    vin_band = Rect(box.x0, vin_m1.y0, box.x1, vin_m1.y1)
+    cell.add("met2", vin_band)
+    draw_cuts(cell, "via", vin_m1, VIA, VIA_SPACE, VIA_MARGIN)
 
     # via2 kept over the met1 band, clear of the neighbour's cuts at the edge
-    cuts(cell, "via2", vin_m1, VIA2, VIA2_SPACE, VIA2_MARGIN)
+    draw_cuts(cell, "via2", vin_m1, VIA2, VIA2_SPACE, VIA2_MARGIN)
 
     # VREG band: drain bus widened inside the ring, then met2 to the ring's top
     vreg_m1 = cell.add("met1", Rect(ring_inner.x0 + M1_SPACE, drain_bus.y0,
                                     ring_inner.x1 - M1_SPACE, drain_bus.y1))
     vreg_m2 = Rect(box.x0, drain_bus.y0, box.x1, ring.y1)
-    cuts(cell, "via", vreg_m1, VIA, VIA_SPACE, VIA_MARGIN)
+    draw_cuts(cell, "via", vreg_m1, VIA, VIA_SPACE, VIA_MARGIN)
 
     # gate pad raised for a via up to its met2 pin
     pad = cell.add("met1", Rect(gate_pad.x0, gate_pad.y0, gate_pad.x1,
                                 gate_pad.y0 + GATE_PAD))
-    via_box = cuts(cell, "via", pad, VIA, VIA_SPACE, VIA_MARGIN)
+    via_box = bounding(draw_cuts(cell, "via", pad, VIA, VIA_SPACE, VIA_MARGIN))
     gate_m2 = via_box.grow(VIA_MARGIN)
 
     # straps reach both cell edges, where the neighbour's continue them
-    cell.add_port("VIN", "power", "met3", vin_m3)
+    cell.add_port("VIN", "power", "met3", vin_band)
     cell.add_port("VREG", "output", "met2", vreg_m2)
     cell.add_port("GATE", "input", "met2", gate_m2)
     abut_implant(cell, core)

@@ -5,16 +5,15 @@
 from dataclasses import dataclass
 
 from nyara.cell import Cell
-from nyara.geometry import Rect, cut_array, size_tag, snap_down, to_nm
+from nyara.devices import WELL_RING_MIN, check_ring
+from nyara.geometry import Rect, draw_cuts, size_tag, snap_down, to_nm
 from nyara.rules import rule
 
 LICON = rule("licon.1")
 MCON = rule("ct.1")
 LI_WIDTH = rule("li.1")
 M1_OVER_MCON = rule("m1.4")
-WELL_RING_MIN = rule("nwell.5a") + rule("nwell.7")
 WELL_GAP = 300                # p-tap ring to the n-well ring; difftap.11 with room for psdm
-KINDS = ("ptap", "ntap")
 
 
 @dataclass(frozen=True)
@@ -40,21 +39,6 @@ def sides(inner, outer):
             Rect(inner.x1, inner.y0, outer.x1, inner.y1)]
 
 
-def check_ring(kind, ring_width_nm, deep_nwell=False, well_ring_nm=WELL_RING_MIN):
-    if kind not in KINDS:
-        raise ValueError(f"ring kind '{kind}' is not one of {', '.join(KINDS)}")
-    if ring_width_nm < LICON:
-        raise ValueError(f"ring width {ring_width_nm / 1000} um is too narrow for a contact; "
-                         f"the least is {LICON / 1000} um")
-    if deep_nwell and kind != "ptap":
-        raise ValueError("the deep n-well option isolates a p-well, so it needs a ptap ring")
-    if deep_nwell and well_ring_nm < WELL_RING_MIN:
-        raise ValueError(f"n-well ring width {well_ring_nm / 1000} um would not enclose its p-well; "
-                         f"it must overlap the deep n-well edge by {rule('nwell.5a') / 1000} um "
-                         f"outside and {rule('nwell.7') / 1000} um inside, "
-                         f"{WELL_RING_MIN / 1000} um in all")
-
-
 def draw_ring(cell, inner, kind, width):
     """Draw a contacted tap ring whose tap starts at `inner`; returns its Ring."""
     check_ring(kind, width)
@@ -78,13 +62,13 @@ def draw_ring(cell, inner, kind, width):
     li_inner = li_outer.grow(-LI_WIDTH)
     for piece in sides(li_inner, li_outer):
         cell.add("li1", piece)
-    _cuts(cell, "licon", li_inner, li_outer, LICON, rule("licon.2"), rule("licon.7"))
+    lane_cuts(cell, "licon", li_inner, li_outer, LICON, rule("licon.2"), rule("licon.7"))
 
     m1_outer = li_outer.grow(M1_OVER_MCON)
     m1_inner = li_inner.grow(-M1_OVER_MCON)
     for piece in sides(m1_inner, m1_outer):
         cell.add("met1", piece)
-    _cuts(cell, "mcon", li_inner, li_outer, MCON, rule("ct.2"), rule("m1.5"))
+    lane_cuts(cell, "mcon", li_inner, li_outer, MCON, rule("ct.2"), rule("m1.5"))
 
     bottom = Rect(m1_outer.x0, m1_outer.y0, m1_outer.x1, m1_inner.y0)
     return Ring(inner=inner, outer=outer, met1_bottom=bottom, met1_outer=m1_outer)
@@ -102,14 +86,17 @@ def draw_deep_nwell(cell, ptap_outer, well_ring):
     return DeepWell(tap=tap, well_outer=well_outer, dnwell=dnwell)
 
 
-def _cuts(cell, layer, lane_inner, lane_outer, size, space, margin):
-    """Cuts along the centre lane of a ring, rows first, then columns between them."""
+def lane_cuts(cell, layer, lane_inner, lane_outer, size, space, margin):
+    """Cuts along the centre lane of a ring, rows first, then columns between them.
+
+    A small opening leaves no room for a column between the rows.
+    """
     for y in (lane_outer.y0, lane_inner.y1):
-        for x in cut_array(lane_outer.x0, lane_outer.x1, size, space, margin):
-            cell.add(layer, Rect(x, y, x + size, y + size))
+        draw_cuts(cell, layer, Rect(lane_outer.x0, y, lane_outer.x1, y + size), size, space,
+                  (margin, 0))
     for x in (lane_outer.x0, lane_inner.x1):
-        for y in cut_array(lane_inner.y0, lane_inner.y1, size, space, space):
-            cell.add(layer, Rect(x, y, x + size, y + size))
+        draw_cuts(cell, layer, Rect(x, lane_inner.y0, x + size, lane_inner.y1), size, space,
+                  (0, space), optional=True)
 
 
 def ring_name(kind, width_nm, height_nm, ring_width_nm, deep_nwell):
@@ -117,8 +104,8 @@ def ring_name(kind, width_nm, height_nm, ring_width_nm, deep_nwell):
     return name + ("_dnw" if deep_nwell else "")
 
 
-def tap_ring(kind="ptap", width=2.0, height=2.0, ring_width=0.17, deep_nwell=False,
-             well_ring=1.43, net="B", well_net="NW", name=None):
+def tap_ring(kind="ptap", width=2.0, height=2.0, ring_width=LICON / 1000, deep_nwell=False,
+             well_ring=WELL_RING_MIN / 1000, net="B", well_net="NW", name=None):
     """A contacted tap ring around an opening of width x height um.
 
     An ntap ring sits in its own n-well. With deep_nwell, a ptap ring sits
