@@ -9,7 +9,7 @@ BUILD    := build
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views signoff checks decap-hand mirror-hand centroid layout-effects test pytest bench res-temp clean
+.PHONY: all views signoff checks decap-hand mirror-hand centroid layout-effects test pytest bench res-temp clean gmid
 
 all: views signoff checks
 
@@ -71,3 +71,10 @@ res-temp:
 
 clean:
 	rm -rf $(BUILD)
+
+# gm/ID tables at every locked corner and the Pelgrom file, under sizing/, with their
+# plots in doc/
+GMID_JOBS ?= 4
+
+gmid: $(VENV)/.done
+	$(PY) -m nyara.sizing.gmid --jobs $(GMID_JOBS)
