@@ -1,0 +1,2 @@
+# hand-made limits file with no corners
+kind = "analog"

@@ -1,0 +1,4 @@
+# hand-made limits file whose corner gives no temperature
+[[corner]]
+name    = "tt"
+process = "tt"
