@@ -9,7 +9,7 @@ BUILD    := build
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views signoff checks decap-hand mirror-hand centroid layout-effects test pytest bench res-temp clean gmid
+.PHONY: all views signoff checks decap-hand mirror-hand centroid layout-effects test pytest bench res-temp clean gmid sizing
 
 all: views signoff checks
 
@@ -78,3 +78,7 @@ GMID_JOBS ?= 4
 
 gmid: $(VENV)/.done
 	$(PY) -m nyara.sizing.gmid --jobs $(GMID_JOBS)
+
+# sizes of the bias cell and comparator from the tables, with the sizing report
+sizing: $(VENV)/.done
+	$(PY) -m nyara.sizing.report --jobs $(GMID_JOBS)

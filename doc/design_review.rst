@@ -16,13 +16,16 @@ sections 1 to 3, and cases R1 to R13 those of its sections 4 and 5. Cases 1 to
 4 come from the second review of the plan and the specification, and section 2
 explains them. Cases P1 to P8 come from the primitive review, which read the
 signed-off pair and mirror layouts and their extracted netlists and scored a
-set of random parameter draws. Sign-off had passed on every P case, because the
-extracted netlists carry no sa or sb and the centroid check looks only at gate
-centroids. Every run named in the table was made on 2026-12-23.
+set of random parameter draws, and P9 a probe of the netlists in ngspice. Cases
+S1 and S2 come from the first run of the sizing code. Sign-off had passed on
+cases P1 to P7, because the extracted netlists carry no sa or sb and the
+centroid check looks only at gate centroids. Every run named in the table was made on 2026-12-23.
 
 The first three steps of the build order (Nyara Architecture, section 11) are
 built. They hold the library core, the primitives, sign-off of
-signoff/primitives.toml and the own checks. A case whose fix lies in a later
+signoff/primitives.toml and the own checks. Of step 4, the gm/ID tables and
+the sizing code are written, and its design point is open (cases S1 and S2).
+A case whose fix lies in a later
 step is marked not built yet, with the step and the bench or check that will
 cover it there. The sign-off run named below passed DRC and LVS on 30 of 30
 cells and caught 3 of 3 faults, with the verdict SIGNOFF PASS.
@@ -452,8 +455,41 @@ cells and caught 3 of 3 faults, with the verdict SIGNOFF PASS.
        40 mirror rows, 20 MOS) of seed 20261223 within the README's limits,
        from a scratch script that is not committed.
      - DRC 100 of 100 and LVS 100 of 100 in a scratch sign-off configuration
-       run with --only drc,lvs. The issue's own score (200 draws per family,
-       seed 20261222) was not repeated.
+       run with --only drc,lvs. The primitive review's own score (200 draws
+       per family, seed 20261222) was not repeated.
+
+   * - P9
+     - A primitive's netlist simulated as written: the kit's models pick their
+       bin from the total width while BSIM4 evaluates the finger width, so
+       XMA of pair_nlvt_w1p0_l0p5_f4_abba_d2 (W = 4, nf = 4) stops ngspice on
+       a negative Pclm at tt.
+     - high
+     - Not fixed yet. LVS accepts the netlists and signoff simulates the
+       extracted ones, which carry one device per finger. The schematic
+       benches of steps 5 and 6 need netlists with one instance per finger.
+       The sizing code already simulates every device a finger at a time.
+     - tests/test_schematic_sim.py test_pair_netlist_runs_in_ngspice, a
+       listed miss (strict xfail) until the netlists change.
+   * - S1
+     - The hand bias current of the sizing code, which takes every drain at
+       0.3 V and leaves out MN2's body effect, differs from a simulation of
+       the bias loop with its natives by 40% at ss_cold and 0.9 V and by 12%
+       at ff_hot and 1.2 V.
+     - high
+     - Not fixed yet. The corner spread of every budget rests on it, so the
+       hand figure must take the drain voltages and the body effect from the
+       curves, or the budgets must use the loop's current.
+     - make sizing of 2026-12-23 (doc/sizing.md, section 2), which fails on
+       it; nyara:sizing:bias stays in signoff/pending.
+   * - S2
+     - The delays by hand miss 10 ns: 21.1 ns droop at ss_cold and 0.9 V,
+       24.1 ns release at ff_hot and 1.2 V.
+     - high
+     - Not fixed yet. The hand model is expected to read slow (doc/sizing.md,
+       section 9), and the schematic delay bench of step 6 must be compared
+       with it before the sizes change for delay.
+     - make sizing of 2026-12-23; nyara:sizing:comparator stays in
+       signoff/pending.
 
 2 Cases from the Second Review
 ------------------------------

@@ -1,0 +1,233 @@
+# ---------------------------------------------------------------------------
+# operating.py   Operating curves of drawn device geometries by corner
+# ---------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from nyara.checks.common import CheckError, read_figures, read_text
+from nyara.checks.layout_effects import check_log, run_ngspice
+from nyara.netlist import number
+from nyara.sizing.tables import kit_device
+
+SWEEP_MAX = 1.2               # V, gate drive magnitude
+SWEEP_STEP = 0.005            # V
+NATIVE_SHIFT = 0.3            # V, the native's gate runs from -0.3 V
+VDS = 0.3                     # V, drain-source magnitude of every curve
+CONTACT = 0.29                # um, one contact column across a source or drain region
+VECTORS = ("id", "gm", "gds", "cgg", "capbd", "cgdo", "vdsat")
+RESISTOR = "sky130_fd_pr__res_generic_nd"
+RESISTOR_PROBE = (0.5, 100.0)  # um, W and L of the body whose resistance is printed
+RES_FILES = {"low": "parameters_res_low.spice", "high": "parameters_res_high.spice"}
+
+
+@dataclass(frozen=True)
+class Geometry:
+    key: str                  # instance name in the sizing file
+    device: str               # kit name without the prefix
+    finger: float             # um
+    length: float             # um
+    fingers: int
+
+    @property
+    def width(self):
+        return self.finger * self.fingers
+
+
+@dataclass(frozen=True)
+class Curves:
+    """Per-device arrays over the gate drive, the off current at |VDS| = VIN, and
+    the resistance of the probe body (Ohm per um of length).
+
+    One finger is simulated and its figures are scaled by the finger count,
+    except VDSAT.
+    """
+    vgs: np.ndarray
+    values: dict              # key -> {vector: array}
+    leakage: dict             # key -> A
+    ohm_per_um: float
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float               # C
+    res: str                  # "nom", "low" or "high"
+
+
+def diffusion(finger, fingers):
+    """Drain and source area (um2) and perimeter (um) of one finger, from the drawn row.
+
+    Inner regions are shared by two fingers and the two end regions serve one,
+    each one contact column wide.
+    """
+    regions = fingers + 1
+    area = regions * finger * CONTACT / fingers
+    perimeter = regions * (finger + 2 * CONTACT) / fingers
+    return area, perimeter
+
+
+def instance(geometry):
+    """One finger of the geometry; the kit's model bins on W, so fingers are never merged."""
+    kit = kit_device(geometry.device)
+    if kit.polarity == "p":
+        nets = "dp gp vdd vdd"
+    elif kit.thick:
+        nets = "dn gn 0 0"
+    else:
+        nets = "dn s 0 0"
+    area, perimeter = diffusion(geometry.finger, geometry.fingers)
+    return (f"X{geometry.key} {nets} {kit.name} W={number(geometry.finger)} "
+            f"L={number(geometry.length)} nf=1 ad={number(area)} pd={number(perimeter)} "
+            f"as={number(area)} ps={number(perimeter)}")
+
+
+def vector(geometry, name):
+    return f"@m.x{geometry.key.lower()}.m{kit_device(geometry.device).name}[{name}]"
+
+
+def deck(geometries, corner, library):
+    """DC sweep of every geometry side by side, then the off currents at |VDS| = VIN."""
+    keys = [geometry.key for geometry in geometries]
+    if len(set(keys)) != len(keys):
+        raise CheckError("two geometries share an instance name")
+    lines = [
+        f"* operating curves at {corner.name}",
+        f".lib {library} {corner.process}",
+    ]
+    if corner.res != "nom":
+        lines.append(f".include {Path(library).parent / 'continuous' / RES_FILES[corner.res]}")
+    width, length = RESISTOR_PROBE
+    lines += [
+        f".temp {corner.temp:g}",
+        "",
+        f"Vr    r   0 1",
+        f"Xr    r   0 0 {RESISTOR} w={number(width)} l={number(length)}",
+        f"Vs    s   0 0",
+        f"Vdd   vdd 0 {number(SWEEP_MAX)}",
+        f"Vdn   dn  0 {number(VDS)}",
+        f"Vdp   dp  0 {number(SWEEP_MAX - VDS)}",
+        f"Bp    gp  0 V = {number(SWEEP_MAX)} - v(s)",
+        f"Bn    gn  0 V = v(s) - {number(NATIVE_SHIFT)}",
+        *(instance(geometry) for geometry in geometries),
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for geometry in geometries:
+        names = " ".join(vector(geometry, name) for name in VECTORS)
+        lines += [f"save {names}"]
+    lines += ["save i(Vr)", f"dc Vs 0 {number(SWEEP_MAX)} {number(SWEEP_STEP)}"]
+    for geometry in geometries:
+        names = " ".join(vector(geometry, name) for name in VECTORS)
+        lines.append(f"wrdata {geometry.key.lower()}.txt {names}")
+
+    # off state: gate at the source, drain across the whole supply
+    lines += ["alter Vs dc = 0", f"alter Vdn dc = {number(SWEEP_MAX)}", "alter Vdp dc = 0", "op",
+              "let ohm_per_um = abs(1 / i(Vr)) / " + number(length),
+              'echo "ohm_per_um = $&ohm_per_um"']
+    for geometry in geometries:
+        lines += [f"let leak_{geometry.key.lower()} = abs({vector(geometry, 'id')})",
+                  f'echo "leak_{geometry.key.lower()} = $&leak_{geometry.key.lower()}"']
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def sweep_points():
+    count = round(SWEEP_MAX / SWEEP_STEP) + 1
+    return np.round(SWEEP_STEP * np.arange(count), 6)
+
+
+def read_curves(folder, geometries):
+    """Curves of one corner's run; a native's gate drive is shifted down by its offset."""
+    folder = Path(folder)
+    log = folder / "run.log"
+    check_log(log)
+    points = sweep_points()
+    values = {}
+    for geometry in geometries:
+        data = read_curve_file(folder / f"{geometry.key.lower()}.txt", points)
+        values[geometry.key] = {
+            name: np.abs(data[:, k + 1]) * (1 if name == "vdsat" else geometry.fingers)
+            for k, name in enumerate(VECTORS)}
+    names = [f"leak_{geometry.key.lower()}" for geometry in geometries]
+    figures = read_figures(log, names + ["ohm_per_um"])
+    leakage = {geometry.key: figures[f"leak_{geometry.key.lower()}"] * geometry.fingers
+               for geometry in geometries}
+    return Curves(points, values, leakage, figures["ohm_per_um"])
+
+
+def read_curve_file(path, points):
+    text = read_text(path, "the operating curve")
+    lines = text.splitlines()
+    if not lines or len(lines[0].split()) != 1 + len(VECTORS):
+        raise CheckError(f"{path}: line 1 does not name the sweep and {len(VECTORS)} vectors")
+    rows = []
+    for line_number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != 1 + len(VECTORS):
+            raise CheckError(f"{path}: line {line_number} has {len(words)} values")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise CheckError(f"{path}: line {line_number} holds a value that is not a number") \
+                from None
+        if not all(math.isfinite(value) for value in row):
+            raise CheckError(f"{path}: line {line_number} holds a value that is not finite")
+        rows.append(row)
+    if len(rows) != len(points):
+        raise CheckError(f"{path} holds {len(rows)} points, not {len(points)}")
+    return np.array(rows)
+
+
+def run_corner(job):
+    geometries, corner, library, folder = job
+    run_ngspice(deck(geometries, corner, library), folder)
+    return read_curves(folder, geometries)
+
+
+# ---------------------------------------------------------------------------
+# Lookup
+# ---------------------------------------------------------------------------
+
+class Device:
+    """One geometry's curves at one corner, looked up by current or by gate drive."""
+
+    def __init__(self, geometry, curves):
+        self.geometry = geometry
+        kit = kit_device(geometry.device)
+        self.vgs = curves.vgs - (NATIVE_SHIFT if kit.thick else 0.0)
+        self.values = curves.values[geometry.key]
+        self.leakage = curves.leakage[geometry.key]
+
+    def where(self):
+        return f"{self.geometry.key} ({self.geometry.device} {self.geometry.width:g}/" \
+               f"{self.geometry.length:g} um)"
+
+    def gate(self, current):
+        """Gate drive (V, magnitude) that carries current (A)."""
+        current_curve = self.values["id"]
+        if not current_curve[0] < current < current_curve[-1]:
+            raise CheckError(f"{self.where()} cannot carry {current:.4g} A within the swept "
+                             f"{current_curve[0]:.3g} to {current_curve[-1]:.3g} A")
+        rising = np.maximum.accumulate(current_curve)
+        keep = np.concatenate([[True], rising[1:] > rising[:-1]])
+        return float(np.interp(math.log(current), np.log(rising[keep]), self.vgs[keep]))
+
+    def at(self, vgs, name):
+        if not self.vgs[0] <= vgs <= self.vgs[-1]:
+            raise CheckError(f"{self.where()}: gate drive {vgs:.4g} V is outside the sweep")
+        if name == "id":
+            return float(np.exp(np.interp(vgs, self.vgs, np.log(self.values["id"]))))
+        return float(np.interp(vgs, self.vgs, self.values[name]))
+
+    def current(self, vgs):
+        return self.at(vgs, "id")
+
+    def point(self, current, name):
+        return self.at(self.gate(current), name)

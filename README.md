@@ -507,3 +507,52 @@ machine.
 | header_switch_w1p0_l0p35_f4 | 6.5 |
 | header_switch_w2p0_l0p5_f1 | 4.2 |
 | header_row_w1p0_l0p35_f1_x4 | 4.1 |
+
+## 7 Sizing
+
+Step 4 of the build sizes the bias cell and the comparator from simulated
+device data before anything is drawn. `make gmid` sweeps nfet_01v8_lvt and
+pfet_01v8_lvt at L = 0.35, 0.5, 1, 2 and 4 um and nfet_03v3_nvt at L = 0.5,
+0.7 and 0.9 um, one 5 um finger each, at the seven locked corners and at |VDS|
+of 0.1, 0.3 and 0.6 V, with the kit's combined models. Each table in
+sizing/gmid/ holds VGS, ID/W, gm/ID, gm/gds and VDSAT per point, and the plots
+are doc/gmid_nfet_01v8_lvt.png, doc/gmid_pfet_01v8_lvt.png and
+doc/gmid_nfet_03v3_nvt.png. The 91 sweeps of 2026-12-23 took 74 s on four
+workers. The tests hold the weak-inversion gm/ID of nfet_01v8_lvt at L = 1 um
+(30.42 per volt at tt, so n = 1.27) against 1/(n UT) for n from 1.2 to 1.6,
+and its ratio between -40 C and 125 C (1.720) against the temperature ratio
+(1.708).
+
+The same command runs 200 fixed-seed samples of a diode-connected pair of each
+geometry below at tt with the kit's mismatch models and writes sizing/pelgrom.csv.
+The coefficient is sigma of the gate-voltage difference times the square root
+of the gate area, as listed below.
+
+| Device | W/L (um) | A_VT (mV um) |
+|---|---|---|
+| nfet_01v8_lvt | 2/0.5, 8/0.5, 4/1, 16/1 | 7.75, 7.44, 7.98, 8.31 |
+| pfet_01v8_lvt | 2/0.5, 8/0.5, 4/1, 16/1 | 13.07, 13.49, 13.77, 13.15 |
+
+The tables are taken at one finger width. A probe of 2026-12-23, run outside
+the project's commands, found the current per width at VGS = 0.5 V between 0.71
+and 1.86 times that of a 5 um finger at other finger widths, because the kit's
+models are binned by width. `make sizing`
+therefore simulates one finger of every device of the design at its own width
+at each corner, refines the widths against those curves at tt, and writes
+sizing/detector.toml, which steps 5 and 6 read for both the netlist and the
+layout, with the report doc/sizing.md. The run of 2026-12-23 meets the
+headroom, quiescent-current (17.5 uA at ff_hot), offset (11.9 mV) and trim-unit
+budgets, and misses both delays by the hand model (21.1 ns droop at ss_cold and
+0.9 V, 24.1 ns release at ff_hot and 1.2 V). Its hand bias current also differs
+from a simulation of the bias loop by 40% at ss_cold and 0.9 V and 12% at
+ff_hot and 1.2 V, against a tolerance of 10%. The sizing rows
+nyara:sizing:bias and nyara:sizing:comparator therefore stay in
+signoff/pending, and the report's last section gives the open points.
+
+The kit's models choose their bin from the total width of an instance while
+BSIM4 evaluates the finger width, so an instance written with W = 4 and nf = 4
+stops ngspice on a negative Pclm. The primitives' netlists are written that
+way, which LVS accepts and signoff's extracted netlists avoid, because Magic
+writes one device per finger. A schematic simulation of a primitive netlist
+fails as written, and tests/test_schematic_sim.py keeps that case as a listed
+miss until the netlists for simulation carry one instance per finger.
