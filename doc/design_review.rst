@@ -24,7 +24,8 @@ centroid check looks only at gate centroids. Every run named in the table was ma
 The first three steps of the build order (Nyara Architecture, section 11) are
 built. They hold the library core, the primitives, sign-off of
 signoff/primitives.toml and the own checks. Of step 4, the gm/ID tables and
-the sizing code are written, and its design point is open (cases S1 and S2).
+the sizing code are written, and the comparator's design point is open (case
+S2).
 A case whose fix lies in a later
 step is marked not built yet, with the step and the bench or check that will
 cover it there. The sign-off run named below passed DRC and LVS on 30 of 30
@@ -471,25 +472,29 @@ cells and caught 3 of 3 faults, with the verdict SIGNOFF PASS.
      - tests/test_schematic_sim.py test_pair_netlist_runs_in_ngspice, a
        listed miss (strict xfail) until the netlists change.
    * - S1
-     - The hand bias current of the sizing code, which takes every drain at
-       0.3 V and leaves out MN2's body effect, differs from a simulation of
-       the bias loop with its natives by 40% at ss_cold and 0.9 V and by 12%
-       at ff_hot and 1.2 V.
+     - The first hand bias current of the sizing code, which took every drain
+       at 0.3 V and left out MN2's body effect, was 40% above a simulation of
+       the bias loop at ss_cold and 0.9 V.
      - high
-     - Not fixed yet. The corner spread of every budget rests on it, so the
-       hand figure must take the drain voltages and the body effect from the
-       curves, or the budgets must use the loop's current.
-     - make sizing of 2026-12-23 (doc/sizing.md, section 2), which fails on
-       it; nyara:sizing:bias stays in signoff/pending.
+     - MN2's curves are taken with its source 50 mV above the p-well, the
+       loop is simulated with its natives and a PMOS cascode at every corner
+       and supply, and the budgets use the loop's current.
+     - make sizing of 2026-12-23: hand 0.500 uA against 0.481 uA in the loop
+       at tt and 1.2 V, within the 10% it is held to (doc/sizing.md,
+       section 2).
    * - S2
-     - The delays by hand miss 10 ns: 21.1 ns droop at ss_cold and 0.9 V,
-       24.1 ns release at ff_hot and 1.2 V.
+     - The comparator of the sizing file misses 10 ns in simulation: 12.9 ns
+       droop at ss_cold and 0.9 V with codes 0 and 7, and 16.7 ns release at
+       ff_hot and 1.2 V with codes 0 and 0.
      - high
-     - Not fixed yet. The hand model is expected to read slow (doc/sizing.md,
-       section 9), and the schematic delay bench of step 6 must be compared
-       with it before the sizes change for delay.
-     - make sizing of 2026-12-23; nyara:sizing:comparator stays in
-       signoff/pending.
+     - Not fixed yet. The release is led by the first-stage output's travel
+       back to where the second stage turns off. A scratch run of the hand
+       model, not committed, with the second stage at twice the load's current
+       per square did not trip at ss_cold and 0.9 V, because the first-stage
+       output cannot fall far enough there (doc/sizing.md, section 9, lists
+       the other changes).
+     - make sizing of 2026-12-23, which fails on it; nyara:sizing:comparator
+       stays in signoff/pending.
 
 2 Cases from the Second Review
 ------------------------------

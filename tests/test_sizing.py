@@ -187,5 +187,31 @@ def test_diffusion_of_a_finger_by_hand():
 def test_sizing_file_names_its_generator():
     text = (Path(__file__).resolve().parents[1] / "sizing" / "detector.toml").read_text()
     assert text.startswith(f"# {report.GENERATOR}")
-    for key in ("MN1", "MN2", "MP1", "MC1", "MA", "ML", "MP2", "MT1", "MU1", "MT2", "MU2"):
+    for key in ("MN1", "MN2", "MP1", "MC1", "MA", "ML", "MP2", "MT1", "MU1", "MT2", "MU2",
+                "MK2"):
         assert f".{key}]" in text, key
+
+
+@pytest.mark.parametrize("hand, simulated, ok", [(1.4999, 1.0, True), (1.501, 1.0, False),
+                                                 (0.5001, 1.0, True), (0.499, 1.0, False),
+                                                 (0.0, 1.0, False)])
+def test_delay_check_tolerance(hand, simulated, ok):
+    assert report.agrees(hand, simulated, report.DELAY_TOLERANCE) is ok
+
+
+@pytest.mark.parametrize("code, on", [(0, 0), (5, 5), (7, 7)])
+def test_trim_code_switches_on_its_units(code, on):
+    geometries = detector.size()
+    lines = report.trim_lines(1, "s", geometries, code, 1.2)
+    switches = [line for line in lines if line.startswith("Xs1")]
+    assert len(switches) == 7
+    assert sum(" vin " in line for line in switches) == on
+
+
+def test_second_bias_nmos_sits_above_its_well_in_the_curves():
+    geometries = detector.size()
+    corner = operating.Corner("tt", "tt", 27, "nom")
+    text = operating.deck(list(geometries.values()), corner, "kit.lib")
+    assert "XMN2 dn s 0 bmn2 " in text
+    assert "VbMN2 bmn2 0 -0.05" in text
+    assert "XMN1 dn s 0 0 " in text

@@ -74,6 +74,10 @@ class Targets:
     inverter2_p: float = 4.0
     inverter_n_length: float = 0.35
     inverter_p_length: float = 0.5     # um; 0.35 um leaks about 0.67 uA/um at ff_hot
+    cascode_finger: float = 0.42       # um, native cascode of the second tail
+    cascode_fingers: int = 16
+    cascode_length: float = 0.9
+    body_drop: float = 0.05            # V, MN2's source on the resistor above the p-well
     leg_share: float = 1 / 16          # each of the cascode gate leg's three branches
     leg_branches: int = 3
     resistor_width: float = 0.5        # um
@@ -115,7 +119,7 @@ def size(targets=Targets()):
     mn1 = mirror("MN1", t.bias_current)
     geometries = {
         "MN1": mn1,
-        "MN2": replace(mn1, key="MN2", fingers=mn1.fingers * t.bias_ratio),
+        "MN2": replace(mn1, key="MN2", fingers=mn1.fingers * t.bias_ratio, body=t.body_drop),
         "MP1": Geometry("MP1", "pfet_01v8_lvt", t.pmos_finger, t.pmos_length, t.pmos_fingers),
         "MC1": Geometry("MC1", "nfet_03v3_nvt", t.native_finger, t.native_length,
                         t.native_fingers),
@@ -124,6 +128,8 @@ def size(targets=Targets()):
         "MT2": mirror("MT2", tail2 * (1 - NOMINAL_CODE * t.unit_share), t.tail2_length),
         "MU2": unit_geometry("MU2", tail2 * t.unit_share, square),
         "MS": Geometry("MS", "nfet_01v8_lvt", t.switch_finger, t.switch_length, 1),
+        "MK2": Geometry("MK2", "nfet_03v3_nvt", t.cascode_finger, t.cascode_length,
+                        t.cascode_fingers),
         "MA": Geometry("MA", "nfet_01v8_lvt", t.pair_finger, t.pair_length, t.pair_fingers),
         "ML": Geometry("ML", "pfet_01v8_lvt", t.load_finger, t.load_length, t.load_fingers),
         "MI1N": Geometry("MI1N", "nfet_01v8_lvt", t.inverter1_n, t.inverter_n_length, 1),
@@ -153,9 +159,9 @@ def intended(targets):
 
 def refine(geometries, devices, targets):
     """Widths rescaled to the currents simulated at tt: the tails and units at MN1's gate
-    drive, and the second stage at the load's gate drive, so that the first stage
-    carries no systematic offset. Lengths differ from MN1's, so the square-law ratio
-    alone misses by tens of percent."""
+    drive, and the second stage at the load's gate drive divided by its density, so
+    that at a density of 1 the first stage carries no systematic offset. Lengths differ
+    from MN1's, so the square-law ratio alone misses by tens of percent."""
     t = targets
     goals = intended(t)
     vbn = devices["MN1"].gate(t.bias_current)
@@ -165,6 +171,8 @@ def refine(geometries, devices, targets):
     for key, gate in drive.items():
         geometry = geometries[key]
         width = geometry.width * goals[key] / devices[key].current(gate)
+        if key == "MP2":
+            width /= t.stage2_density
         if geometry.fingers == 1:
             refined[key] = replace(geometry, finger=snap(max(width, 0.42)))
             continue
@@ -246,14 +254,15 @@ class Point:
 class Corner:
     """Every figure of the design at one corner, from that corner's operating curves."""
 
-    def __init__(self, corner, curves, geometries, targets, resistor_um):
+    def __init__(self, corner, curves, geometries, targets, resistor_um, bias=None):
+        """With no bias given, the branch current is solved by hand from the curves."""
         self.name = corner.name
         self.temp = corner.temp
         self.ut = thermal_voltage(corner.temp)
         self.targets = targets
         self.devices = {key: Device(geometry, curves) for key, geometry in geometries.items()}
         self.resistance = resistor_um * curves.ohm_per_um
-        self.bias = bias_current(self.devices, self.resistance)
+        self.bias = bias if bias is not None else bias_current(self.devices, self.resistance)
         self.vbn = self.devices["MN1"].gate(self.bias)
 
     def tail(self, which, code):
@@ -291,12 +300,10 @@ class Corner:
     # current
 
     def quiescent(self, supply, codes=(CODES[-1], CODES[-1])):
-        """Current from VIN with DROOP high, the worse state (second tail across VIN)."""
+        """Current from VIN with DROOP high, the worse state. The second tail's cascode
+        holds its drain, so VIN does not raise it."""
         t = self.targets
         tail2 = self.tail(2, codes[1])
-        base = self.devices["MT2"]
-        slope = base.at(self.vbn, "gds") / base.current(self.vbn)
-        tail2 *= 1 + slope * max(0.0, supply - 0.3)
         leak_high = self.devices["MI1P"].leakage + self.devices["MI2N"].leakage
         leak_low = self.devices["MI1N"].leakage + self.devices["MI2P"].leakage
         parts = {
@@ -322,15 +329,14 @@ class Corner:
                 + d["ML"].point(half, "capbd") + d["ML"].point(half, "cgdo") + WIRING)
 
     def node_y(self, code):
-        """Second-stage output: its drains, the switched units, the first inverter's gates."""
+        """Second-stage output: its drain, the second tail's native cascode, the first
+        inverter's gates. The cascode keeps the tail and its switched units off Y."""
         d = self.devices
-        units = code * (d["MS"].at(0.9, "capbd") + d["MS"].at(0.9, "cgdo")
-                        + d["MU2"].at(self.vbn, "capbd"))
+        tail2 = self.tail(2, code)
         gates = d["MI1N"].at(0.45, "cgg") + d["MI1P"].at(0.45, "cgg")
-        return (d["MP2"].point(self.tail(2, code), "capbd")
-                + d["MP2"].point(self.tail(2, code), "cgdo")
-                + d["MT2"].at(self.vbn, "capbd") + d["MT2"].at(self.vbn, "cgdo")
-                + units + gates + WIRING)
+        return (d["MP2"].point(tail2, "capbd") + d["MP2"].point(tail2, "cgdo")
+                + d["MK2"].point(tail2, "capbd") + d["MK2"].point(tail2, "cgdo")
+                + gates + WIRING)
 
     def node_z(self):
         d = self.devices

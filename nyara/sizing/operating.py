@@ -31,6 +31,7 @@ class Geometry:
     finger: float             # um
     length: float             # um
     fingers: int
+    body: float = 0.0         # V, an nfet's source above its bulk in the curves
 
     @property
     def width(self):
@@ -78,6 +79,8 @@ def instance(geometry):
         nets = "dp gp vdd vdd"
     elif kit.thick:
         nets = "dn gn 0 0"
+    elif geometry.body:
+        nets = f"dn s 0 b{geometry.key.lower()}"
     else:
         nets = "dn s 0 0"
     area, perimeter = diffusion(geometry.finger, geometry.fingers)
@@ -114,6 +117,8 @@ def deck(geometries, corner, library):
         f"Bp    gp  0 V = {number(SWEEP_MAX)} - v(s)",
         f"Bn    gn  0 V = v(s) - {number(NATIVE_SHIFT)}",
         *(instance(geometry) for geometry in geometries),
+        *(f"Vb{geometry.key} b{geometry.key.lower()} 0 {number(-geometry.body)}"
+          for geometry in geometries if geometry.body),
         "",
         ".control",
         "set num_threads=1",

@@ -43,6 +43,8 @@ compares the two. The make targets are listed below.
 | `make` | creates .venv, builds every GDS, netlist and pin list into build/, runs `signoff run` on every configuration in signoff/, then the own checks |
 | `make test` | runs pytest, then `make` |
 | `make layout-effects` | the diffusion-stress and wiring-capacitance check of section 3 alone, after signoff |
+| `make gmid` | sweeps the gm/ID tables and the Pelgrom pairs of section 7 |
+| `make sizing` | sizes the bias cell and the comparator and writes the sizing report of section 7 |
 | `make bench` | times the generation of every catalogued cell |
 | `make res-temp` | simulates the kit's xhigh_po resistor at -40 C, 27 C and 125 C |
 
@@ -538,16 +540,22 @@ the project's commands, found the current per width at VGS = 0.5 V between 0.71
 and 1.86 times that of a 5 um finger at other finger widths, because the kit's
 models are binned by width. `make sizing`
 therefore simulates one finger of every device of the design at its own width
-at each corner, refines the widths against those curves at tt, and writes
-sizing/detector.toml, which steps 5 and 6 read for both the netlist and the
-layout, with the report doc/sizing.md. The run of 2026-12-23 meets the
-headroom, quiescent-current (17.5 uA at ff_hot), offset (11.9 mV) and trim-unit
-budgets, and misses both delays by the hand model (21.1 ns droop at ss_cold and
-0.9 V, 24.1 ns release at ff_hot and 1.2 V). Its hand bias current also differs
-from a simulation of the bias loop by 40% at ss_cold and 0.9 V and 12% at
-ff_hot and 1.2 V, against a tolerance of 10%. The sizing rows
-nyara:sizing:bias and nyara:sizing:comparator therefore stay in
-signoff/pending, and the report's last section gives the open points.
+at each corner, refines the widths against those curves at tt, simulates the
+bias loop with its natives at every corner and supply, and simulates the
+comparator with its tails at the loop's gate voltage at every corner, supply
+and pair of the codes 0 and 7. It writes sizing/detector.toml, which steps 5
+and 6 read for both the netlist and the layout, and the report doc/sizing.md.
+The hand figures are held to the simulations at tt and 1.2 V: the bias branch
+by hand 0.500 uA against 0.481 uA in the loop, and the delays by hand 7.84 ns
+and 14.13 ns against 7.73 ns and 14.47 ns simulated, in the run of 2026-12-23.
+
+That run meets the headroom budgets (8.6 mV across the input pair at ss_cold
+and 0.9 V), the quiescent current (15.3 uA at ff_hot and 1.2 V), the offset
+(11.9 mV) and the trim-unit share (1.8%), and it misses both delays: 12.9 ns
+droop at ss_cold and 0.9 V, and 16.7 ns release at ff_hot and 1.2 V. The
+bias sizing has left signoff/pending, and nyara:sizing:comparator stays there
+until a sizing meets the delay rows. The bias loop's current moves 7.5% from
+0.9 V to 1.2 V at ss_cold, against the stretch row's 5%.
 
 The kit's models choose their bin from the total width of an instance while
 BSIM4 evaluates the finger width, so an instance written with W = 4 and nf = 4

@@ -3,7 +3,7 @@
 
 ## 1 Design Point
 
-The devices below are sized from the gm/ID tables and then refined against operating curves simulated at tt with each device's own finger width, because the kit's binned models move the current per width by tens of percent between finger widths. Every figure in this report comes from `make sizing`, which simulates one finger of each device at each locked corner with |VDS| = 0.3 V and scales it by the finger count. Widths are per finger.
+The devices below are sized from the gm/ID tables and then refined against operating curves simulated at tt with each device's own finger width, because the kit's models are binned by width and move the current per width by tens of percent between finger widths. Every figure in this report comes from `make sizing`. It simulates one finger of each device at each locked corner with |VDS| = 0.3 V and scales it by the finger count, simulates the bias loop and the comparator with every finger its own device, and works the budgets from both. Widths are per finger.
 
 | Device | Cell | Role | Model | W (um) | L (um) | Fingers |
 |---|---|---|---|---|---|---|
@@ -16,6 +16,7 @@ The devices below are sized from the gm/ID tables and then refined against opera
 | MT2 | droop_comparator | second tail base | nfet_01v8_lvt | 5 | 1 | 6 |
 | MU2 | droop_comparator | second tail trim unit (1:2:4 row) | nfet_01v8_lvt | 1.47 | 6.3 | 1 |
 | MS | droop_comparator | trim switch, one per unit | nfet_01v8_lvt | 0.42 | 0.35 | 1 |
+| MK2 | droop_comparator | native cascode of the second tail | nfet_03v3_nvt | 0.42 | 0.9 | 16 |
 | MA | droop_comparator | input pair, each side | nfet_01v8_lvt | 2 | 1 | 8 |
 | ML | droop_comparator | PMOS load, each side | pfet_01v8_lvt | 2.5 | 0.5 | 8 |
 | MI1N | droop_comparator | first inverter NMOS | nfet_01v8_lvt | 1 | 0.35 | 1 |
@@ -23,29 +24,21 @@ The devices below are sized from the gm/ID tables and then refined against opera
 | MI2N | droop_comparator | second inverter NMOS | nfet_01v8_lvt | 3 | 0.35 | 1 |
 | MI2P | droop_comparator | second inverter PMOS | pfet_01v8_lvt | 4 | 0.5 | 1 |
 | MP2 | droop_comparator | second stage | pfet_01v8_lvt | 2.5 | 0.5 | 8 |
-| RB | constant_gm_bias | bias resistor | res_generic_nd | 0.5 | 492.2 | 1 |
+| RB | constant_gm_bias | bias resistor | res_generic_nd | 0.5 | 404.05 | 1 |
 
 ## 2 Bias
 
-The bias resistor is 492.2 um of n-diffusion, 114.2 kOhm at tt, which sets 0.5 uA a branch where MN1's gate drive exceeds MN2's by the resistor's drop. The current at each corner is solved the same way from that corner's curves and resistance. The native's margin is its drain-source voltage above 4 UT on the PMOS diode branch at 0.9 V, with the NMOS drains parked at the resistor's top plus 4 UT. The figures are listed below.
+The bias resistor is 404.05 um of n-diffusion, 93.8 kOhm at tt, which sets 0.5 uA a branch by hand where MN1's gate drive exceeds MN2's by the resistor's drop. The loop was then simulated at every corner and supply with its natives and with a PMOS cascode that holds the mirror's output drain at the diode's voltage, both cascode gates held by ideal sources at the hand figures. The budgets below use the simulated current. The hand figure takes every drain at |VDS| = 0.3 V and leaves out MN2's body effect, and it is held to the loop within 10% at tt and 1.2 V only. The native's margin is its drain-source voltage above 4 UT on the PMOS diode branch at 0.9 V, with the NMOS drains parked at the resistor's top plus 4 UT.
 
-| Corner | R (kOhm) | Branch (uA) | MN1 VGS (V) | MP1 VSG (V) | Drains (V) | Native gate (V) | Native margin at 0.9 V (mV) |
+| Corner | R (kOhm) | Hand (uA) | Loop at 0.9 V (uA) | Loop at 1.2 V (uA) | Line (%) | Native gate (V) | Native margin at 0.9 V (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 114.2 | 0.500 | 0.444 | 0.382 | 0.161 | 0.138 | 254 |
-| tt_cold | 103.7 | 0.473 | 0.491 | 0.523 | 0.129 | 0.182 | 167 |
-| tt_hot | 130.9 | 0.547 | 0.384 | 0.192 | 0.209 | 0.083 | 362 |
-| ss_cold | 104.9 | 0.467 | 0.512 | 0.608 | 0.129 | 0.244 | 83 |
-| ss_hot | 132.4 | 0.540 | 0.405 | 0.276 | 0.209 | 0.147 | 278 |
-| ff_cold | 102.2 | 0.479 | 0.471 | 0.439 | 0.129 | 0.123 | 251 |
-| ff_hot | 129.0 | 0.555 | 0.364 | 0.107 | 0.209 | 0.022 | 447 |
-
-The hand figure was compared with a simulation of the loop (MN1, MN2, the PMOS mirror, the natives and the resistor, each finger its own device), with the native gates held by an ideal source at the hand figure and the loop started by nodesets near the hand solution. They must agree within 10%. The hand figure takes every drain at |VDS| = 0.3 V and leaves out MN2's body effect, and the PMOS branch that drives MN1 does not yet replicate the diode's drain voltage in the loop.
-
-| Corner | VIN (V) | Hand (uA) | Simulated (uA) | Ratio |
-|---|---|---|---|---|
-| ss_cold | 0.9 | 0.467 | 0.334 | 1.401 |
-| tt | 1.2 | 0.500 | 0.465 | 1.076 |
-| ff_hot | 1.2 | 0.555 | 0.633 | 0.876 |
+| tt | 93.8 | 0.500 | 0.476 | 0.481 | 1.1 | 0.124 | 269 |
+| tt_cold | 85.1 | 0.454 | 0.429 | 0.444 | 3.5 | 0.166 | 184 |
+| tt_hot | 107.4 | 0.572 | 0.530 | 0.533 | 0.7 | 0.067 | 379 |
+| ss_cold | 86.1 | 0.448 | 0.403 | 0.433 | 7.5 | 0.225 | 104 |
+| ss_hot | 108.7 | 0.565 | 0.526 | 0.530 | 0.7 | 0.132 | 294 |
+| ff_cold | 83.9 | 0.460 | 0.447 | 0.455 | 1.8 | 0.109 | 266 |
+| ff_hot | 105.9 | 0.580 | 0.521 | 0.528 | 1.3 | 0.003 | 467 |
 
 ## 3 First Stage Headroom
 
@@ -53,73 +46,73 @@ At the trip point both inputs sit at 750 mV. The pair's source follows from its 
 
 | Corner | Pair source (V) | Pair above 4 UT (mV) | Tail above saturation (mV) |
 |---|---|---|---|
-| tt | 0.265 | 142 | 162 |
-| tt_cold | 0.219 | 80 | 139 |
-| tt_hot | 0.323 | 225 | 186 |
-| ss_cold | 0.196 | 6 | 116 |
-| ss_hot | 0.299 | 153 | 162 |
-| ff_cold | 0.243 | 153 | 162 |
-| ff_hot | 0.347 | 298 | 209 |
+| tt | 0.267 | 143 | 164 |
+| tt_cold | 0.223 | 81 | 143 |
+| tt_hot | 0.325 | 226 | 188 |
+| ss_cold | 0.202 | 9 | 121 |
+| ss_hot | 0.301 | 153 | 163 |
+| ff_cold | 0.245 | 154 | 165 |
+| ff_hot | 0.350 | 299 | 213 |
 
 ## 4 Quiescent Current
 
-The current is counted with DROOP high, where the second tail carries its current across the whole of VIN, with both trims at code 7 and the start-up leg at its 50 nA ceiling. The inverters' off currents come from the curves at |VDS| = VIN. The worst corner is listed below.
+The current is counted with DROOP high, where the second tail carries its current across the whole of VIN, with both trims at code 7 and the start-up leg at its 50 nA ceiling. The inverters' off currents come from the curves at |VDS| = VIN. The figures at 1.2 V are listed below in uA.
 
-| Corner (1.2 V) | Bias | Cascode leg | First tail | Second tail | Inverters | Total (uA) |
+| Corner | Bias | Cascode leg | First tail | Second tail | Inverters | Total |
 |---|---|---|---|---|---|---|
-| tt | 1.000 | 0.094 | 8.364 | 5.629 | 0.001 | 15.137 |
-| tt_cold | 0.945 | 0.089 | 7.933 | 5.189 | 0.000 | 14.207 |
-| tt_hot | 1.093 | 0.103 | 9.098 | 6.427 | 0.055 | 16.826 |
-| ss_cold | 0.935 | 0.088 | 7.809 | 4.937 | 0.000 | 13.818 |
-| ss_hot | 1.081 | 0.101 | 8.968 | 6.171 | 0.010 | 16.381 |
-| ff_cold | 0.959 | 0.090 | 8.082 | 5.467 | 0.000 | 14.647 |
-| ff_hot | 1.109 | 0.104 | 9.254 | 6.709 | 0.263 | 17.489 |
+| tt | 0.962 | 0.090 | 8.047 | 4.026 | 0.001 | 13.175 |
+| tt_cold | 0.887 | 0.083 | 7.448 | 3.422 | 0.000 | 11.890 |
+| tt_hot | 1.067 | 0.100 | 8.878 | 4.907 | 0.055 | 15.056 |
+| ss_cold | 0.867 | 0.081 | 7.245 | 3.210 | 0.000 | 11.453 |
+| ss_hot | 1.059 | 0.099 | 8.791 | 4.731 | 0.010 | 14.741 |
+| ff_cold | 0.910 | 0.085 | 7.670 | 3.652 | 0.000 | 12.368 |
+| ff_hot | 1.056 | 0.099 | 8.807 | 4.997 | 0.263 | 15.272 |
 
-## 5 Delay by Hand
+## 5 Delay
 
-Each edge is integrated in 5 ps steps from VREG crossing the trip point. The first-stage output X slews at the pair's differential current at 50 mV past the trip point into its capacitance, the second stage's current follows X from its curve, and its output Y charges against the second tail until it crosses VIN/2. The two inverters then switch at full gate drive, the first slowed by Y's slope. Each node carries 5 fF of wiring. Junction capacitances are those of one contact column per region at |VDS| = 0.3 V. The worst of the four code pairs at each corner is listed below, in ns.
+The comparator was simulated at every corner, supply and pair of the codes 0 and 7, with its tails at the bias's gate voltage from an ideal source, 5 fF of wiring on each of its first-stage, second-stage and inverter outputs and 100 fF on DROOP. VREG steps from 875 mV to 50 mV below the trip point and then to 50 mV above it, with 100 ps edges, and each delay runs from VREG crossing the trip point to DROOP crossing VIN/2. The worst of the four code pairs is listed below in ns.
 
 | Corner | Droop 0.9 V | Release 0.9 V | Droop 1.2 V | Release 1.2 V |
 |---|---|---|---|---|
-| tt | 9.07 | 12.98 | 8.81 | 19.76 |
-| tt_cold | 10.47 | 12.04 | 9.24 | 18.47 |
-| tt_hot | 7.68 | 15.41 | 7.73 | 22.98 |
-| ss_cold | 21.07 | 12.58 | 10.99 | 19.33 |
-| ss_hot | 9.86 | 15.03 | 9.77 | 22.84 |
-| ff_cold | 7.92 | 11.63 | 7.63 | 17.67 |
-| ff_hot | 5.66 | 16.49 | 5.79 | 24.09 |
+| tt | 8.89 | 10.63 | 8.03 | 15.06 |
+| tt_cold | 10.10 | 10.59 | 8.67 | 14.55 |
+| tt_hot | 8.00 | 12.15 | 7.42 | 16.63 |
+| ss_cold | 12.94 | 11.57 | 10.04 | 14.56 |
+| ss_hot | 9.35 | 11.62 | 8.52 | 16.30 |
+| ff_cold | 8.29 | 10.37 | 7.48 | 14.54 |
+| ff_hot | 6.85 | 13.10 | 6.39 | 16.66 |
 
-At ss_cold and 0.9 V the first-stage output carries 51.7 fF and the second-stage output 55.7 fF with the second trim at code 7. The droop edge there takes 15.24 ns to Y at VIN/2 and 5.83 ns through the inverters, and the release edge at codes 0 and 0 7.97 ns and 3.45 ns.
+The hand model integrates each edge in 5 ps steps: the first-stage output slews at the pair's differential current 50 mV past the trip point into its capacitance, the second stage's current follows it from its curve, and the second-stage output charges against the second tail to VIN/2, after which the inverters switch at full gate drive. At tt, 1.2 V and code 4 it gives 7.84 ns droop and 14.13 ns release against the simulated 7.73 ns and 14.47 ns, and it is held within 50% there.
 
 ## 6 Offset
 
-The random offset is the pair's and the load's, each from the fixed-seed Pelgrom coefficient at its length, the load's referred to the input by its gm over the pair's. The systematic part is the second stage's gate drive at its current less the load's at half the tail, over the first stage's gain. The worst corner sums the systematic part and 3 sigma.
+The random offset is the pair's and the load's, each from the fixed-seed Pelgrom coefficient at its length, the load's referred to the input by its gm over the pair's. The systematic part is the second stage's gate drive at its current less the load's at half the tail, over the first stage's gain. The worst corner sums the systematic part and 3 sigma. The figures at 0.9 V are listed below.
 
 | Corner | Pair sigma (mV) | Load sigma (mV) | Sigma (mV) | Systematic (mV) | Worst (mV) |
 |---|---|---|---|---|---|
-| tt | 2.08 | 2.99 | 3.64 | 0.01 | 10.94 |
-| tt_cold | 2.08 | 2.96 | 3.61 | -0.32 | 11.16 |
+| tt | 2.08 | 3.00 | 3.65 | 0.00 | 10.94 |
+| tt_cold | 2.08 | 2.96 | 3.62 | -0.33 | 11.17 |
 | tt_hot | 2.08 | 3.13 | 3.76 | 0.56 | 11.84 |
-| ss_cold | 2.08 | 3.01 | 3.66 | -0.43 | 11.41 |
+| ss_cold | 2.08 | 3.01 | 3.66 | -0.45 | 11.41 |
 | ss_hot | 2.08 | 3.19 | 3.81 | 0.40 | 11.82 |
-| ff_cold | 2.08 | 2.90 | 3.56 | -0.19 | 10.88 |
-| ff_hot | 2.08 | 3.07 | 3.71 | 0.73 | 11.85 |
+| ff_cold | 2.08 | 2.90 | 3.56 | -0.20 | 10.89 |
+| ff_hot | 2.08 | 3.08 | 3.71 | 0.72 | 11.87 |
 
 ## 7 Trims
 
-Each tail is a base device and a 1:2:4 row of units of 12 um2 or more, at most 3% of the tail at code 4. The units are longer than the base, so their share moves with the corner. A tail trim changes the pair's gm and the second stage's current, not a threshold, so it moves the trip point only through the systematic offset. The shift per code at tt and 1.2 V is listed with the shares.
+Each tail is a base device and a 1:2:4 row of units of 12 um2 or more, at most 3% of the tail at code 4. The units are longer than the base, so their share moves with the corner. A tail trim changes the pair's gm and the second stage's current, not a threshold, so it moves the trip point only through the systematic offset. The shares and the tail currents at 0.9 V are listed below.
 
 | Corner | First unit (%) | Second unit (%) | First tail (uA) | Second tail (uA) |
 |---|---|---|---|---|
-| tt | 1.50 | 1.52 | 7.52 to 8.36 | 3.76 to 4.19 |
-| tt_cold | 1.55 | 1.74 | 7.11 to 7.93 | 3.23 to 3.65 |
-| tt_hot | 1.44 | 1.28 | 8.22 to 9.10 | 4.59 to 5.03 |
-| ss_cold | 1.54 | 1.77 | 7.00 to 7.81 | 3.06 to 3.47 |
-| ss_hot | 1.42 | 1.29 | 8.11 to 8.97 | 4.41 to 4.83 |
-| ff_cold | 1.56 | 1.72 | 7.24 to 8.08 | 3.41 to 3.85 |
-| ff_hot | 1.45 | 1.28 | 8.35 to 9.25 | 4.80 to 5.25 |
+| tt | 1.51 | 1.52 | 7.16 to 7.96 | 3.58 to 3.98 |
+| tt_cold | 1.56 | 1.76 | 6.45 to 7.20 | 2.92 to 3.30 |
+| tt_hot | 1.44 | 1.29 | 7.97 to 8.82 | 4.45 to 4.87 |
+| ss_cold | 1.55 | 1.79 | 6.04 to 6.74 | 2.63 to 2.98 |
+| ss_hot | 1.43 | 1.29 | 7.90 to 8.73 | 4.29 to 4.70 |
+| ff_cold | 1.56 | 1.73 | 6.75 to 7.53 | 3.17 to 3.58 |
+| ff_hot | 1.45 | 1.28 | 7.85 to 8.69 | 4.51 to 4.93 |
 
-At tt the trip point moves -62.7 uV a code of the first trim and 63.1 uV a code of the second, against a systematic offset of 0.01 mV at code 4, so the trims cannot null the random offset and the offset rows hold untrimmed at code 4.
+At tt and 1.2 V the trip point moves -62.6 uV a code of the first trim and 63.1 uV a code of the second, by hand, against a systematic offset of 0.00 mV at code 4, so the trims cannot null the random offset and the offset rows hold untrimmed at code 4.
 
 ## 8 Budgets
 
@@ -127,18 +120,18 @@ Every budget is given below at its worst corner, supply and codes.
 
 | Budget | Worst | Limit | Margin | Where | State |
 |---|---|---|---|---|---|
-| bias native above 4 UT | 82.55 mV | at least 0 | 82.55 | ss_cold, 0.9 V, codes 4 and 4 | met |
-| input pair above 4 UT at the trip point | 6.168 mV | at least 0 | 6.168 | ss_cold, 0.9 V, codes 7 and 4 | met |
-| first tail above its saturation voltage | 115.6 mV | at least 0 | 115.6 | ss_cold, 0.9 V, codes 7 and 4 | met |
-| quiescent current | 17.49 uA | at most 20 | 2.511 | ff_hot, 1.2 V, codes 7 and 7 | met |
-| droop delay by hand | 21.07 ns | at most 10 | -11.07 | ss_cold, 0.9 V, codes 0 and 7 | missed |
-| release delay by hand | 24.09 ns | at most 10 | -14.09 | ff_hot, 1.2 V, codes 0 and 7 | missed |
-| offset, systematic plus 3 sigma | 11.85 mV | at most 15 | 3.146 | ff_hot, 0.9 V, codes 4 and 4 | met |
-| trim unit over its tail at code 4 | 1.767 % | at most 3 | 1.233 | ss_cold | met |
+| bias native above 4 UT | 103.7 mV | at least 0 | 103.7 | ss_cold, 0.9 V, codes 4 and 4 | met |
+| input pair above 4 UT at the trip point | 8.616 mV | at least 0 | 8.616 | ss_cold, 0.9 V, codes 7 and 4 | met |
+| first tail above its saturation voltage | 118.6 mV | at least 0 | 118.6 | ss_cold, 1.2 V, codes 7 and 4 | met |
+| quiescent current | 15.27 uA | at most 20 | 4.728 | ff_hot, 1.2 V, codes 7 and 7 | met |
+| droop delay, simulated | 12.94 ns | at most 10 | -2.94 | ss_cold, 0.9 V, codes 0 and 7 | missed |
+| release delay, simulated | 16.66 ns | at most 10 | -6.655 | ff_hot, 1.2 V, codes 0 and 0 | missed |
+| offset, systematic plus 3 sigma | 11.87 mV | at most 15 | 3.133 | ff_hot, 0.9 V, codes 4 and 4 | met |
+| trim unit over its tail at code 4 | 1.789 % | at most 3 | 1.211 | ss_cold, 0.9 V | met |
 
 ## 9 Open Points
 
-No design point meets every budget by this hand model: droop delay by hand, release delay by hand missed. The hand bias current is outside the loop simulation's tolerance at ss_cold at 0.9 V (1.40), ff_hot at 1.2 V (0.88), so the corner spread above is not yet trusted.
+No design point meets every budget: droop delay, simulated, release delay, simulated missed. The simulated bias spreads 1.32 times over the corners and supplies, and the tails follow it, so current bought for delay at ss_cold and 0.9 V is paid again at ff_hot and 1.2 V.
 
-The droop edge is led by the first-stage output, which must slew from near VIN to where the second stage overcomes its tail, and the release edge by the second tail discharging the second-stage output. The hand model charges every node with its full gate and junction capacitance over the whole swing and gives the first stage only the pair's current at 50 mV past the trip point, so it is expected to read slow. The delay bench on the schematic at step 6 must compare with it before the sizes are changed for delay. The changes that would buy delay are a larger second tail with a second stage of the same size (current and first-stage load), a clamp that holds the first-stage output near the second stage's threshold, or a second stage that sources and sinks (which the plan set aside for leakage at ff_hot).
+The droop edge is led by the first-stage output, which must slew from near VIN to where the second stage overcomes its tail, and the release edge by the second tail discharging the second-stage output. The changes that would buy delay are a bias whose current spreads less over the corners, a larger second tail with a second stage of the same size (current and first-stage load), a clamp that holds the first-stage output near the second stage's threshold, or a second stage that sources and sinks, which the plan set aside for leakage at ff_hot.
 
