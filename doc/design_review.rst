@@ -483,16 +483,19 @@ cells and caught 3 of 3 faults, with the verdict SIGNOFF PASS.
        at tt and 1.2 V, within the 10% it is held to (doc/sizing.md,
        section 2).
    * - S2
-     - The comparator of the sizing file misses 10 ns in simulation: 12.9 ns
-       droop at ss_cold and 0.9 V with codes 0 and 7, and 16.7 ns release at
-       ff_hot and 1.2 V with codes 0 and 0.
+     - The comparator of the sizing file misses the release row in
+       simulation: 14.2 ns at ss_cold and 1.2 V with codes 0 and 0, of which
+       10.2 ns pass before the second-stage output reaches VIN/2. The droop
+       edge meets its row at 9.66 ns (ss_cold, 0.9 V, codes 0 and 7).
      - high
-     - Not fixed yet. The release is led by the first-stage output's travel
-       back to where the second stage turns off. A scratch run of the hand
-       model, not committed, with the second stage at twice the load's current
-       per square did not trip at ss_cold and 0.9 V, because the first-stage
-       output cannot fall far enough there (doc/sizing.md, section 9, lists
-       the other changes).
+     - Not fixed yet. The first-stage output must travel from near the pair's
+       source back to where the second stage turns off, and the second tail
+       then discharges its output against a second stage that turns off
+       slowly. Scratch runs, not committed, with more tail current, other
+       second-tail ratios and a skewed first inverter stayed between 11 ns
+       and 14 ns inside the current limit, and a second stage at twice the
+       load's current per square did not trip at ss_cold and 0.9 V. The
+       changes left are listed in doc/sizing.md, section 9.
      - make sizing of 2026-12-23, which fails on it; nyara:sizing:comparator
        stays in signoff/pending.
 

@@ -178,10 +178,15 @@ def test_bad_limits_fail(case, message):
 
 
 def test_diffusion_of_a_finger_by_hand():
-    # four fingers share five regions of one 0.29 um column each
-    area, perimeter = operating.diffusion(2.0, 4)
-    assert area == pytest.approx(5 * 2.0 * 0.29 / 4)
-    assert perimeter == pytest.approx(5 * (2.0 + 0.58) / 4)
+    # four fingers share two drains and three sources, each one 0.29 um column
+    drain, drain_edge, source, source_edge = operating.diffusion(2.0, 4)
+    assert drain == pytest.approx(2 * 2.0 * 0.29 / 4)
+    assert drain_edge == pytest.approx(2 * (2.0 + 0.58) / 4)
+    assert source == pytest.approx(3 * 2.0 * 0.29 / 4)
+    assert source_edge == pytest.approx(3 * (2.0 + 0.58) / 4)
+    # one finger has one of each
+    assert operating.diffusion(1.0, 1)[0] == operating.diffusion(1.0, 1)[2] == \
+        pytest.approx(0.29)
 
 
 def test_sizing_file_names_its_generator():

@@ -54,10 +54,10 @@ class Targets:
     native_finger: float = 0.42
     native_fingers: int = 16
     native_length: float = 0.9
-    tail1_ratio: float = 16.0          # first tail at code 4 over the bias branch
-    tail2_ratio: float = 8.0
+    tail1_ratio: float = 24.0          # first tail at code 4 over the bias branch
+    tail2_ratio: float = 6.0
     unit_share: float = 0.015          # one trim unit over its tail at code 4
-    pair_finger: float = 2.0           # um, each of eight fingers a side
+    pair_finger: float = 1.5           # um, each of eight fingers a side
     pair_fingers: int = 8
     pair_length: float = 1.0
     load_finger: float = 2.5
@@ -68,10 +68,10 @@ class Targets:
     tail2_length: float = 1.0          # um, second tail base, short for its drain load
     switch_finger: float = 0.42
     switch_length: float = 0.35
-    inverter1_n: float = 1.0           # um, L = 0.35 um
-    inverter1_p: float = 3.0           # um
-    inverter2_n: float = 3.0
-    inverter2_p: float = 4.0
+    inverter1_n: float = 1.0           # um, L = 0.35 um; weak, to raise the threshold
+    inverter1_p: float = 6.0           # um
+    inverter2_n: float = 4.0
+    inverter2_p: float = 12.0
     inverter_n_length: float = 0.35
     inverter_p_length: float = 0.5     # um; 0.35 um leaks about 0.67 uA/um at ff_hot
     cascode_finger: float = 0.42       # um, native cascode of the second tail

@@ -63,13 +63,15 @@ class Corner:
 def diffusion(finger, fingers):
     """Drain and source area (um2) and perimeter (um) of one finger, from the drawn row.
 
-    Inner regions are shared by two fingers and the two end regions serve one,
-    each one contact column wide.
+    Neighbouring fingers share a region, one contact column wide, and drains sit
+    inside, so a row of n fingers has ceil(n/2) drains and floor(n/2) + 1 sources.
+    Returns (drain area, drain perimeter, source area, source perimeter).
     """
-    regions = fingers + 1
-    area = regions * finger * CONTACT / fingers
-    perimeter = regions * (finger + 2 * CONTACT) / fingers
-    return area, perimeter
+    drains = (fingers + 1) // 2
+    sources = fingers // 2 + 1
+    column = finger * CONTACT / fingers
+    edge = (finger + 2 * CONTACT) / fingers
+    return drains * column, drains * edge, sources * column, sources * edge
 
 
 def instance(geometry):
@@ -83,10 +85,15 @@ def instance(geometry):
         nets = f"dn s 0 b{geometry.key.lower()}"
     else:
         nets = "dn s 0 0"
-    area, perimeter = diffusion(geometry.finger, geometry.fingers)
-    return (f"X{geometry.key} {nets} {kit.name} W={number(geometry.finger)} "
-            f"L={number(geometry.length)} nf=1 ad={number(area)} pd={number(perimeter)} "
-            f"as={number(area)} ps={number(perimeter)}")
+    return f"X{geometry.key} {nets} {kit.name} " + finger_size(geometry)
+
+
+def finger_size(geometry):
+    """W, L and the diffusion of one finger, as written on every simulated finger."""
+    drain, drain_edge, source, source_edge = diffusion(geometry.finger, geometry.fingers)
+    return (f"W={number(geometry.finger)} L={number(geometry.length)} nf=1 "
+            f"ad={number(drain)} pd={number(drain_edge)} as={number(source)} "
+            f"ps={number(source_edge)}")
 
 
 def vector(geometry, name):

@@ -16,7 +16,8 @@ from nyara.sizing.detector import (CODES, DELAY_LIMIT, NOMINAL_CODE, OFFSET_LIMI
                                    QUIESCENT_LIMIT, SUPPLIES, UNIT_AREA, UNIT_LIMIT, Budget,
                                    Point, Targets, least, worst)
 from nyara.sizing.gmid import kit_sections, run_all
-from nyara.sizing.operating import RES_FILES, RESISTOR, Corner, Device, run_corner
+from nyara.sizing.operating import (RES_FILES, RESISTOR, Corner, Device, finger_size,
+                                    run_corner)
 from nyara.sizing.tables import kit_device, read_pelgrom
 
 LIMITS = Path("signoff/droop_detector.limits.toml")
@@ -105,8 +106,8 @@ def design(targets, corners, library, run, workers):
 
 def finger_lines(name, nets, geometry):
     kit = kit_device(geometry.device)
-    return [f"X{name}{k} {nets} {kit.name} W={number(geometry.finger)} "
-            f"L={number(geometry.length)} nf=1" for k in range(geometry.fingers)]
+    return [f"X{name}{k} {nets} {kit.name} {finger_size(geometry)}"
+            for k in range(geometry.fingers)]
 
 
 def probe_deck(geometries, resistor, width, corner, supply, library, hand):
@@ -145,8 +146,9 @@ def run_delay(job):
     deck, folder = job
     log = run_ngspice(deck, folder)
     check_log(log)
-    figures = read_figures(log, ["droop_ns", "release_ns"])
-    return figures["droop_ns"], figures["release_ns"]
+    names = ["droop_ns", "release_ns", "droop_y_ns", "release_y_ns"]
+    figures = read_figures(log, names)
+    return tuple(figures[name] for name in names)
 
 
 def bits(code):
@@ -202,9 +204,14 @@ def delay_deck(geometries, corner, supply, codes, library, vbn, cascode):
               f"meas tran t_up when v(droop)={number(supply / 2)} rise=1",
               f"meas tran t_rise when v(vreg)={detector.TRIP} rise=1",
               f"meas tran t_down when v(droop)={number(supply / 2)} fall=1",
+              f"meas tran t_yup when v(y)={number(supply / 2)} rise=1",
+              f"meas tran t_ydown when v(y)={number(supply / 2)} fall=1",
               "let droop_ns = (t_up - t_fall) * 1e9",
               "let release_ns = (t_down - t_rise) * 1e9",
+              "let droop_y_ns = (t_yup - t_fall) * 1e9",
+              "let release_y_ns = (t_ydown - t_rise) * 1e9",
               'echo "droop_ns = $&droop_ns"', 'echo "release_ns = $&release_ns"',
+              'echo "droop_y_ns = $&droop_y_ns"', 'echo "release_y_ns = $&release_y_ns"',
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -433,6 +440,12 @@ def report(geometries, resistor, targets, hand, figures, simulated, pelgrom, fou
         rows.append(row)
     out += [table(["Corner", "Droop 0.9 V", "Release 0.9 V", "Droop 1.2 V", "Release 1.2 V"],
                   rows), ""]
+    for index, edge in ((0, "droop"), (1, "release")):
+        key = max(simulated, key=lambda point: simulated[point][index])
+        total, to_y = simulated[key][index], simulated[key][index + 2]
+        out += [f"The slowest {edge} edge, at {Point(*key)}, takes {to_y:.2f} ns to the "
+                f"second-stage output at VIN/2 and {total - to_y:.2f} ns more through the "
+                "inverters.", ""]
     droop, release = checks["delay"]
     out += ["The hand model integrates each edge in 5 ps steps: the first-stage output "
             "slews at the pair's differential current 50 mV past the trip point into its "
@@ -508,6 +521,29 @@ def report(geometries, resistor, targets, hand, figures, simulated, pelgrom, fou
             "clamp that holds the first-stage output near the second stage's threshold, or "
             "a second stage that sources and sinks, which the plan set aside for leakage at "
             "ff_hot.", ""]
+
+    quiescent, offset = found["quiescent"].figure, found["offset"].figure
+    slowest = max(found["delay_droop"].figure, found["delay_release"].figure)
+    code_spread = max(figure.tail(1, CODES[-1]) / figure.tail(1, CODES[0])
+                      for figure in figures.values())
+    margin = found["bias_stack"].figure
+    out += ["## 10 Levers and Stretch Targets", "",
+            "The plan's four levers are measured in this run as follows. The n-diffusion "
+            f"resistor leaves the simulated bias spread at {spread:.2f} times over every "
+            "corner and supply. The 64/2 um PMOS mirror leaves the native "
+            f"{margin:.0f} mV above 4 UT at its worst corner. The multi-finger first-stage "
+            "devices share their drains, which this report counts in every junction "
+            "capacitance. The trim unit makes the first tail at code 7 at most "
+            f"{code_spread:.3f} times that at code 0.", "",
+            "Current, delay and offset scale against each other to first order: the delays "
+            "with the inverse of the tail currents, the offset with the inverse square root "
+            "of the pair's and load's area. From this run, 16 uA at the worst corner would "
+            f"stretch the slowest edge from {slowest:.1f} ns to about "
+            f"{slowest * quiescent / 16:.1f} ns, 7 ns on the slowest edge would take about "
+            f"{quiescent * slowest / 7:.0f} uA, and 10 mV would take the pair and load "
+            f"{(offset / 10) ** 2:.2f} times their area, with the first-stage capacitance "
+            "and the delays growing with it. None of the three is reached without a change "
+            "of topology.", ""]
     return "\n".join(out)
 
 

@@ -546,16 +546,17 @@ comparator with its tails at the loop's gate voltage at every corner, supply
 and pair of the codes 0 and 7. It writes sizing/detector.toml, which steps 5
 and 6 read for both the netlist and the layout, and the report doc/sizing.md.
 The hand figures are held to the simulations at tt and 1.2 V: the bias branch
-by hand 0.500 uA against 0.481 uA in the loop, and the delays by hand 7.84 ns
-and 14.13 ns against 7.73 ns and 14.47 ns simulated, in the run of 2026-12-23.
+by hand 0.500 uA against 0.481 uA in the loop, and the delays by hand 4.17 ns
+and 10.03 ns against 6.02 ns and 11.67 ns simulated, in the run of 2026-12-23.
 
-That run meets the headroom budgets (8.6 mV across the input pair at ss_cold
-and 0.9 V), the quiescent current (15.3 uA at ff_hot and 1.2 V), the offset
-(11.9 mV) and the trim-unit share (1.8%), and it misses both delays: 12.9 ns
-droop at ss_cold and 0.9 V, and 16.7 ns release at ff_hot and 1.2 V. The
-bias sizing has left signoff/pending, and nyara:sizing:comparator stays there
-until a sizing meets the delay rows. The bias loop's current moves 7.5% from
-0.9 V to 1.2 V at ss_cold, against the stretch row's 5%.
+That run meets the headroom budgets (18.1 mV across the input pair at ss_cold
+and 0.9 V), the quiescent current (18.7 uA at ff_hot and 1.2 V), the droop
+delay (9.66 ns at ss_cold and 0.9 V), the offset (12.7 mV) and the trim-unit
+share (1.8%), and it misses the release delay: 14.2 ns at ss_cold and 1.2 V,
+of which 10.2 ns pass before the second-stage output reaches VIN/2. The bias
+sizing has left signoff/pending, and nyara:sizing:comparator stays there until
+a sizing meets the release row. The bias loop's current moves 7.5% from 0.9 V
+to 1.2 V at ss_cold, against the stretch row's 5%.
 
 The kit's models choose their bin from the total width of an instance while
 BSIM4 evaluates the finger width, so an instance written with W = 4 and nf = 4

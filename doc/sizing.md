@@ -11,19 +11,19 @@ The devices below are sized from the gm/ID tables and then refined against opera
 | MN2 | constant_gm_bias | NMOS of ratio 4 over the resistor | nfet_01v8_lvt | 5 | 2 | 4 |
 | MP1 | constant_gm_bias | PMOS mirror, each branch | pfet_01v8_lvt | 8 | 2 | 8 |
 | MC1 | constant_gm_bias | native cascode, each branch | nfet_03v3_nvt | 0.42 | 0.9 | 16 |
-| MT1 | droop_comparator | first tail base | nfet_01v8_lvt | 5.01 | 2 | 15 |
-| MU1 | droop_comparator | first tail trim unit (1:2:4 row) | nfet_01v8_lvt | 2.09 | 4.45 | 1 |
-| MT2 | droop_comparator | second tail base | nfet_01v8_lvt | 5 | 1 | 6 |
-| MU2 | droop_comparator | second tail trim unit (1:2:4 row) | nfet_01v8_lvt | 1.47 | 6.3 | 1 |
+| MT1 | droop_comparator | first tail base | nfet_01v8_lvt | 4.91 | 2 | 23 |
+| MU1 | droop_comparator | first tail trim unit (1:2:4 row) | nfet_01v8_lvt | 2.655 | 3.65 | 1 |
+| MT2 | droop_comparator | second tail base | nfet_01v8_lvt | 4.575 | 1 | 5 |
+| MU2 | droop_comparator | second tail trim unit (1:2:4 row) | nfet_01v8_lvt | 1.285 | 7.3 | 1 |
 | MS | droop_comparator | trim switch, one per unit | nfet_01v8_lvt | 0.42 | 0.35 | 1 |
 | MK2 | droop_comparator | native cascode of the second tail | nfet_03v3_nvt | 0.42 | 0.9 | 16 |
-| MA | droop_comparator | input pair, each side | nfet_01v8_lvt | 2 | 1 | 8 |
+| MA | droop_comparator | input pair, each side | nfet_01v8_lvt | 1.5 | 1 | 8 |
 | ML | droop_comparator | PMOS load, each side | pfet_01v8_lvt | 2.5 | 0.5 | 8 |
 | MI1N | droop_comparator | first inverter NMOS | nfet_01v8_lvt | 1 | 0.35 | 1 |
-| MI1P | droop_comparator | first inverter PMOS | pfet_01v8_lvt | 3 | 0.5 | 1 |
-| MI2N | droop_comparator | second inverter NMOS | nfet_01v8_lvt | 3 | 0.35 | 1 |
-| MI2P | droop_comparator | second inverter PMOS | pfet_01v8_lvt | 4 | 0.5 | 1 |
-| MP2 | droop_comparator | second stage | pfet_01v8_lvt | 2.5 | 0.5 | 8 |
+| MI1P | droop_comparator | first inverter PMOS | pfet_01v8_lvt | 6 | 0.5 | 1 |
+| MI2N | droop_comparator | second inverter NMOS | nfet_01v8_lvt | 4 | 0.35 | 1 |
+| MI2P | droop_comparator | second inverter PMOS | pfet_01v8_lvt | 12 | 0.5 | 1 |
+| MP2 | droop_comparator | second stage | pfet_01v8_lvt | 2.5 | 0.5 | 4 |
 | RB | constant_gm_bias | bias resistor | res_generic_nd | 0.5 | 404.05 | 1 |
 
 ## 2 Bias
@@ -46,13 +46,13 @@ At the trip point both inputs sit at 750 mV. The pair's source follows from its 
 
 | Corner | Pair source (V) | Pair above 4 UT (mV) | Tail above saturation (mV) |
 |---|---|---|---|
-| tt | 0.267 | 143 | 164 |
-| tt_cold | 0.223 | 81 | 143 |
-| tt_hot | 0.325 | 226 | 188 |
-| ss_cold | 0.202 | 9 | 121 |
-| ss_hot | 0.301 | 153 | 163 |
-| ff_cold | 0.245 | 154 | 165 |
-| ff_hot | 0.350 | 299 | 213 |
+| tt | 0.231 | 152 | 128 |
+| tt_cold | 0.192 | 89 | 111 |
+| tt_hot | 0.281 | 237 | 144 |
+| ss_cold | 0.169 | 18 | 89 |
+| ss_hot | 0.255 | 166 | 118 |
+| ff_cold | 0.215 | 160 | 135 |
+| ff_hot | 0.308 | 308 | 171 |
 
 ## 4 Quiescent Current
 
@@ -60,13 +60,13 @@ The current is counted with DROOP high, where the second tail carries its curren
 
 | Corner | Bias | Cascode leg | First tail | Second tail | Inverters | Total |
 |---|---|---|---|---|---|---|
-| tt | 0.962 | 0.090 | 8.047 | 4.026 | 0.001 | 13.175 |
-| tt_cold | 0.887 | 0.083 | 7.448 | 3.422 | 0.000 | 11.890 |
-| tt_hot | 1.067 | 0.100 | 8.878 | 4.907 | 0.055 | 15.056 |
-| ss_cold | 0.867 | 0.081 | 7.245 | 3.210 | 0.000 | 11.453 |
-| ss_hot | 1.059 | 0.099 | 8.791 | 4.731 | 0.010 | 14.741 |
-| ff_cold | 0.910 | 0.085 | 7.670 | 3.652 | 0.000 | 12.368 |
-| ff_hot | 1.056 | 0.099 | 8.807 | 4.997 | 0.263 | 15.272 |
+| tt | 0.962 | 0.090 | 12.073 | 3.019 | 0.000 | 16.195 |
+| tt_cold | 0.887 | 0.083 | 11.143 | 2.569 | 0.000 | 14.733 |
+| tt_hot | 1.067 | 0.100 | 13.346 | 3.681 | 0.106 | 18.351 |
+| ss_cold | 0.867 | 0.081 | 10.881 | 2.402 | 0.000 | 14.281 |
+| ss_hot | 1.059 | 0.099 | 13.243 | 3.539 | 0.017 | 18.007 |
+| ff_cold | 0.910 | 0.085 | 11.432 | 2.752 | 0.000 | 15.229 |
+| ff_hot | 1.056 | 0.099 | 13.213 | 3.759 | 0.562 | 18.739 |
 
 ## 5 Delay
 
@@ -74,15 +74,19 @@ The comparator was simulated at every corner, supply and pair of the codes 0 and
 
 | Corner | Droop 0.9 V | Release 0.9 V | Droop 1.2 V | Release 1.2 V |
 |---|---|---|---|---|
-| tt | 8.89 | 10.63 | 8.03 | 15.06 |
-| tt_cold | 10.10 | 10.59 | 8.67 | 14.55 |
-| tt_hot | 8.00 | 12.15 | 7.42 | 16.63 |
-| ss_cold | 12.94 | 11.57 | 10.04 | 14.56 |
-| ss_hot | 9.35 | 11.62 | 8.52 | 16.30 |
-| ff_cold | 8.29 | 10.37 | 7.48 | 14.54 |
-| ff_hot | 6.85 | 13.10 | 6.39 | 16.66 |
+| tt | 6.96 | 9.97 | 6.20 | 12.02 |
+| tt_cold | 7.52 | 11.65 | 6.33 | 13.05 |
+| tt_hot | 6.76 | 9.55 | 6.23 | 12.00 |
+| ss_cold | 9.66 | 13.70 | 7.22 | 14.19 |
+| ss_hot | 7.69 | 9.70 | 6.86 | 12.00 |
+| ff_cold | 6.24 | 10.35 | 5.60 | 12.14 |
+| ff_hot | 6.19 | 10.08 | 5.82 | 12.88 |
 
-The hand model integrates each edge in 5 ps steps: the first-stage output slews at the pair's differential current 50 mV past the trip point into its capacitance, the second stage's current follows it from its curve, and the second-stage output charges against the second tail to VIN/2, after which the inverters switch at full gate drive. At tt, 1.2 V and code 4 it gives 7.84 ns droop and 14.13 ns release against the simulated 7.73 ns and 14.47 ns, and it is held within 50% there.
+The slowest droop edge, at ss_cold, 0.9 V, codes 0 and 7, takes 6.80 ns to the second-stage output at VIN/2 and 2.86 ns more through the inverters.
+
+The slowest release edge, at ss_cold, 1.2 V, codes 0 and 0, takes 10.20 ns to the second-stage output at VIN/2 and 3.99 ns more through the inverters.
+
+The hand model integrates each edge in 5 ps steps: the first-stage output slews at the pair's differential current 50 mV past the trip point into its capacitance, the second stage's current follows it from its curve, and the second-stage output charges against the second tail to VIN/2, after which the inverters switch at full gate drive. At tt, 1.2 V and code 4 it gives 4.17 ns droop and 10.03 ns release against the simulated 6.02 ns and 11.67 ns, and it is held within 50% there.
 
 ## 6 Offset
 
@@ -90,13 +94,13 @@ The random offset is the pair's and the load's, each from the fixed-seed Pelgrom
 
 | Corner | Pair sigma (mV) | Load sigma (mV) | Sigma (mV) | Systematic (mV) | Worst (mV) |
 |---|---|---|---|---|---|
-| tt | 2.08 | 3.00 | 3.65 | 0.00 | 10.94 |
-| tt_cold | 2.08 | 2.96 | 3.62 | -0.33 | 11.17 |
-| tt_hot | 2.08 | 3.13 | 3.76 | 0.56 | 11.84 |
-| ss_cold | 2.08 | 3.01 | 3.66 | -0.45 | 11.41 |
-| ss_hot | 2.08 | 3.19 | 3.81 | 0.40 | 11.82 |
-| ff_cold | 2.08 | 2.90 | 3.56 | -0.20 | 10.89 |
-| ff_hot | 2.08 | 3.08 | 3.71 | 0.72 | 11.87 |
+| tt | 2.40 | 3.11 | 3.93 | -0.00 | 11.78 |
+| tt_cold | 2.40 | 3.10 | 3.92 | -0.33 | 12.09 |
+| tt_hot | 2.40 | 3.22 | 4.01 | 0.62 | 12.66 |
+| ss_cold | 2.40 | 3.17 | 3.97 | -0.49 | 12.40 |
+| ss_hot | 2.40 | 3.30 | 4.08 | 0.42 | 12.65 |
+| ff_cold | 2.40 | 3.02 | 3.85 | -0.17 | 11.74 |
+| ff_hot | 2.40 | 3.14 | 3.95 | 0.84 | 12.69 |
 
 ## 7 Trims
 
@@ -104,15 +108,15 @@ Each tail is a base device and a 1:2:4 row of units of 12 um2 or more, at most 3
 
 | Corner | First unit (%) | Second unit (%) | First tail (uA) | Second tail (uA) |
 |---|---|---|---|---|
-| tt | 1.51 | 1.52 | 7.16 to 7.96 | 3.58 to 3.98 |
-| tt_cold | 1.56 | 1.76 | 6.45 to 7.20 | 2.92 to 3.30 |
-| tt_hot | 1.44 | 1.29 | 7.97 to 8.82 | 4.45 to 4.87 |
-| ss_cold | 1.55 | 1.79 | 6.04 to 6.74 | 2.63 to 2.98 |
-| ss_hot | 1.43 | 1.29 | 7.90 to 8.73 | 4.29 to 4.70 |
-| ff_cold | 1.56 | 1.73 | 6.75 to 7.53 | 3.17 to 3.58 |
-| ff_hot | 1.45 | 1.28 | 7.85 to 8.69 | 4.51 to 4.93 |
+| tt | 1.51 | 1.52 | 10.74 to 11.94 | 2.68 to 2.99 |
+| tt_cold | 1.53 | 1.78 | 9.66 to 10.77 | 2.19 to 2.48 |
+| tt_hot | 1.46 | 1.28 | 11.96 to 13.25 | 3.34 to 3.66 |
+| ss_cold | 1.54 | 1.80 | 9.08 to 10.12 | 1.96 to 2.23 |
+| ss_hot | 1.45 | 1.27 | 11.87 to 13.16 | 3.21 to 3.52 |
+| ff_cold | 1.54 | 1.76 | 10.07 to 11.23 | 2.39 to 2.70 |
+| ff_hot | 1.46 | 1.29 | 11.76 to 13.04 | 3.39 to 3.71 |
 
-At tt and 1.2 V the trip point moves -62.6 uV a code of the first trim and 63.1 uV a code of the second, by hand, against a systematic offset of 0.00 mV at code 4, so the trims cannot null the random offset and the offset rows hold untrimmed at code 4.
+At tt and 1.2 V the trip point moves -68.8 uV a code of the first trim and 69.4 uV a code of the second, by hand, against a systematic offset of 0.00 mV at code 4, so the trims cannot null the random offset and the offset rows hold untrimmed at code 4.
 
 ## 8 Budgets
 
@@ -121,17 +125,23 @@ Every budget is given below at its worst corner, supply and codes.
 | Budget | Worst | Limit | Margin | Where | State |
 |---|---|---|---|---|---|
 | bias native above 4 UT | 103.7 mV | at least 0 | 103.7 | ss_cold, 0.9 V, codes 4 and 4 | met |
-| input pair above 4 UT at the trip point | 8.616 mV | at least 0 | 8.616 | ss_cold, 0.9 V, codes 7 and 4 | met |
-| first tail above its saturation voltage | 118.6 mV | at least 0 | 118.6 | ss_cold, 1.2 V, codes 7 and 4 | met |
-| quiescent current | 15.27 uA | at most 20 | 4.728 | ff_hot, 1.2 V, codes 7 and 7 | met |
-| droop delay, simulated | 12.94 ns | at most 10 | -2.94 | ss_cold, 0.9 V, codes 0 and 7 | missed |
-| release delay, simulated | 16.66 ns | at most 10 | -6.655 | ff_hot, 1.2 V, codes 0 and 0 | missed |
-| offset, systematic plus 3 sigma | 11.87 mV | at most 15 | 3.133 | ff_hot, 0.9 V, codes 4 and 4 | met |
-| trim unit over its tail at code 4 | 1.789 % | at most 3 | 1.211 | ss_cold, 0.9 V | met |
+| input pair above 4 UT at the trip point | 18.06 mV | at least 0 | 18.06 | ss_cold, 0.9 V, codes 7 and 4 | met |
+| first tail above its saturation voltage | 85.56 mV | at least 0 | 85.56 | ss_cold, 1.2 V, codes 7 and 4 | met |
+| quiescent current | 18.74 uA | at most 20 | 1.261 | ff_hot, 1.2 V, codes 7 and 7 | met |
+| droop delay, simulated | 9.655 ns | at most 10 | 0.3448 | ss_cold, 0.9 V, codes 0 and 7 | met |
+| release delay, simulated | 14.19 ns | at most 10 | -4.185 | ss_cold, 1.2 V, codes 0 and 0 | missed |
+| offset, systematic plus 3 sigma | 12.69 mV | at most 15 | 2.313 | ff_hot, 0.9 V, codes 4 and 4 | met |
+| trim unit over its tail at code 4 | 1.795 % | at most 3 | 1.205 | ss_cold, 0.9 V | met |
 
 ## 9 Open Points
 
-No design point meets every budget: droop delay, simulated, release delay, simulated missed. The simulated bias spreads 1.32 times over the corners and supplies, and the tails follow it, so current bought for delay at ss_cold and 0.9 V is paid again at ff_hot and 1.2 V.
+No design point meets every budget: release delay, simulated missed. The simulated bias spreads 1.32 times over the corners and supplies, and the tails follow it, so current bought for delay at ss_cold and 0.9 V is paid again at ff_hot and 1.2 V.
 
 The droop edge is led by the first-stage output, which must slew from near VIN to where the second stage overcomes its tail, and the release edge by the second tail discharging the second-stage output. The changes that would buy delay are a bias whose current spreads less over the corners, a larger second tail with a second stage of the same size (current and first-stage load), a clamp that holds the first-stage output near the second stage's threshold, or a second stage that sources and sinks, which the plan set aside for leakage at ff_hot.
+
+## 10 Levers and Stretch Targets
+
+The plan's four levers are measured in this run as follows. The n-diffusion resistor leaves the simulated bias spread at 1.32 times over every corner and supply. The 64/2 um PMOS mirror leaves the native 104 mV above 4 UT at its worst corner. The multi-finger first-stage devices share their drains, which this report counts in every junction capacitance. The trim unit makes the first tail at code 7 at most 1.114 times that at code 0.
+
+Current, delay and offset scale against each other to first order: the delays with the inverse of the tail currents, the offset with the inverse square root of the pair's and load's area. From this run, 16 uA at the worst corner would stretch the slowest edge from 14.2 ns to about 16.6 ns, 7 ns on the slowest edge would take about 38 uA, and 10 mV would take the pair and load 1.61 times their area, with the first-stage capacitance and the delays growing with it. None of the three is reached without a change of topology.
 
