@@ -458,18 +458,22 @@ sides within 10% of each other. The totals are given below, in fF.
 ## 5 CI Time
 
 CI runs .ci/run, which installs what it uses, calls `make test`, prints the
-open items and fails on a verdict of SIGNOFF FAIL or ERROR. The table below was
-measured on a clean clone with an empty HOME, with every step pinned to two of
-the machine's eight cores by taskset. The own checks take about a second after
-the sign-off run they read.
+open items and fails on a verdict of SIGNOFF FAIL or ERROR. The whole run took
+156 s on a clean clone with an empty HOME, pinned to two of the machine's eight
+cores by taskset, on 2026-12-23. The steps below were timed one by one on a
+second clean clone in the same way.
 
 | Step | Seconds |
 |---|---|
-| .venv and packages | 20.6 |
-| pytest, 178 tests | 3.4 |
-| views of 28 cells | 0.2 |
-| signoff run signoff/primitives.toml, 28 cells, 4 benches over 7 corners, 3 faults | 36.8 |
-| whole .ci/run | 58 |
+| .venv and packages | 25.0 |
+| pytest, 413 tests and 1 listed miss | 51.9 |
+| views of 30 cells | 0.4 |
+| signoff run signoff/primitives.toml, 30 cells, 4 benches over 7 corners, 3 faults | 50.8 |
+| decap_hand, mirror_hand and centroid | 1.0 |
+| layout_effects, 8 cells, one ngspice run after another | 50.0 |
+
+`make gmid` and `make sizing` are not part of CI. Their committed outputs are
+read by the tests.
 
 ## 6 Generation Time
 
