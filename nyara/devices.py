@@ -38,7 +38,7 @@ class Device:
 
 
 # Ring clearance of 340 nm follows the kit's own generator for thin oxide;
-# thick oxide needs difftap.15b plus a grid step.
+# thick oxide keeps difftap.15b plus 10 nm, two grid steps.
 DEVICES = {
     "sky130_fd_pr__nfet_01v8_lvt": Device(
         name="sky130_fd_pr__nfet_01v8_lvt", short="nlvt", polarity="n",
