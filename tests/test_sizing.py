@@ -10,7 +10,7 @@ import pytest
 
 from nyara.checks.common import CheckError
 from nyara.checks.layout_effects import model_library
-from nyara.sizing import detector, operating, report
+from nyara.sizing import detector, gmid, operating, report
 from nyara.sizing.detector import Budget, Point
 
 CASES = Path(__file__).resolve().parent / "cases" / "sizing"
@@ -163,14 +163,15 @@ def test_current_outside_the_sweep_fails():
 
 def test_two_geometries_with_one_name_fail():
     geometry = operating.Geometry("MN1", "nfet_01v8_lvt", 5.0, 2.0, 1)
-    corner = operating.Corner("tt", "tt", 27, "nom")
+    corner = gmid.Corner("tt", "tt", 27)
     with pytest.raises(CheckError, match="share an instance name"):
         operating.deck([geometry, geometry], corner, "kit.lib")
 
 
 @pytest.mark.parametrize("case, message", [("no_tt.toml", "no tt corner"),
-                                           ("bad_res.toml", "names res nokit"),
-                                           ("bad_process.toml", "which the kit library lacks"),
+                                           ("bad_res.toml", "names res nokit, which is not"),
+                                           ("bad_process.toml",
+                                            "which is not a section of the kit library"),
                                            ("absent.toml", "cannot read")])
 def test_bad_limits_fail(case, message):
     with pytest.raises(CheckError, match=message):
@@ -215,7 +216,7 @@ def test_trim_code_switches_on_its_units(code, on):
 
 def test_second_bias_nmos_sits_above_its_well_in_the_curves():
     geometries = detector.size()
-    corner = operating.Corner("tt", "tt", 27, "nom")
+    corner = gmid.Corner("tt", "tt", 27)
     text = operating.deck(list(geometries.values()), corner, "kit.lib")
     assert "XMN2 dn s 0 bmn2 " in text
     assert "VbMN2 bmn2 0 -0.05" in text

@@ -7,7 +7,8 @@ from nyara.devices import WELL_RING_MIN, check_mos
 from nyara.geometry import Rect, bounding, draw_cuts, size_tag, snap_down
 from nyara.netlist import mos_instance
 from nyara.primitives.fingers import (LICON, M1_SIDE, MCON, VIA, VIA_LAND_HEIGHT,
-                                      VIA_LAND_WIDTH, FingerRow, body_ring, tie_to_ring)
+                                      VIA_LAND_WIDTH, FingerRow, add_body_ports, body_ring,
+                                      tie_to_ring)
 from nyara.primitives.mos import BUS, option_tags
 from nyara.rules import rule
 
@@ -77,9 +78,7 @@ def diff_pair(device="nfet_01v8_lvt", w=1.0, l=0.5, fingers=4, pattern="ABBA", d
     for net in ("D1", "D2", "G1", "G2", "S"):
         layer, rect = nets[net]
         cell.add_port(net, "input" if net.startswith("G") else "inout", layer, rect)
-    cell.add_port("B", "inout", "met1", ring.met1_bottom)
-    if well:
-        cell.add_port("NW", "inout", "met1", well.tap.met1_bottom)
+    add_body_ports(cell, ring, well)
     cell.gates = gates
     cell.to_origin()
     cell.port_order, cell.instances = pair_netlist(size, len(rows))

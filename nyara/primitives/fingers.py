@@ -208,6 +208,13 @@ class FingerRow:
         return ring, well
 
 
+def add_body_ports(cell, ring, well):
+    """B on the ring's bottom met1, and NW on the n-well ring's tap where there is one."""
+    cell.add_port("B", "inout", "met1", ring.met1_bottom)
+    if well:
+        cell.add_port("NW", "inout", "met1", well.tap.met1_bottom)
+
+
 def tie_to_ring(cell, ring, ties):
     """li1 from each dummy tie to the ring side it faces."""
     for tie, row, x in ties:

@@ -8,7 +8,8 @@ from nyara.geometry import Rect, size_tag, snap_down, snap_up
 from nyara.netlist import mos_instance
 from nyara.primitives.diff_pair import UNIT_FINGERS, dummy_instances
 from nyara.primitives.fingers import (LI_END, LICON, M1_END, M1_SIDE, MCON, VIA,
-                                      VIA_LAND_HEIGHT, VIA_LAND_WIDTH, FingerRow, sd_width)
+                                      VIA_LAND_HEIGHT, VIA_LAND_WIDTH, FingerRow, add_body_ports,
+                                      sd_width)
 from nyara.primitives.mos import BUS, DRAIN_BUS_GAP, SOURCE_BUS_GAP, STACK_GAP, option_tags
 from nyara.rules import rule
 
@@ -209,9 +210,7 @@ def draw_mirror(cell, size, order, outputs):
         cell.add_port(net, "inout", "met2", buses[net])
     cell.add_port("G", "input", "met1", gate_pad)
     cell.add_port("S", "inout", "met1", source_bus)
-    cell.add_port("B", "inout", "met1", ring.met1_bottom)
-    if well:
-        cell.add_port("NW", "inout", "met1", well.tap.met1_bottom)
+    add_body_ports(cell, ring, well)
     cell.to_origin()
 
 

@@ -6,7 +6,8 @@ from nyara.cell import Cell
 from nyara.devices import WELL_RING_MIN, check_mos
 from nyara.geometry import Rect, size_tag, snap_up
 from nyara.netlist import mos_instance
-from nyara.primitives.fingers import LI_END, LICON, M1_END, M1_SIDE, MCON, FingerRow
+from nyara.primitives.fingers import (LI_END, LICON, M1_END, M1_SIDE, MCON, FingerRow,
+                                      add_body_ports)
 from nyara.rules import rule
 
 SOURCE_BUS_GAP = 200          # source bus below the diffusion
@@ -100,7 +101,5 @@ def draw_mos(cell, size):
     cell.add_port("D", "inout", "met1", drain_bus)
     cell.add_port("G", "input", "met1", gate_pad)
     cell.add_port("S", "inout", "met1", source_bus)
-    cell.add_port("B", "inout", "met1", ring.met1_bottom)
-    if well:
-        cell.add_port("NW", "inout", "met1", well.tap.met1_bottom)
+    add_body_ports(cell, ring, well)
     cell.to_origin()

@@ -51,11 +51,15 @@ SWEEPS = (
 )
 
 
+RES_SETTINGS = ("nom", "low", "high")
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
     process: str
     temp: float               # C
+    res: str = "nom"          # resistor setting: nom, low or high
 
 
 # ---------------------------------------------------------------------------
@@ -88,7 +92,11 @@ def read_corners(path=LIMITS, library=None):
             raise CheckError(f"{path}: corner {entry['name']} names process "
                              f"{entry['process']}, which is not a section of the kit library")
         temp = parse_number(str(entry["temp"]), f"{path}: corner {entry['name']} temp")
-        corners.append(Corner(entry["name"], entry["process"], temp))
+        res = entry.get("res", "nom")
+        if res not in RES_SETTINGS:
+            raise CheckError(f"{path}: corner {entry['name']} names res {res}, which is not "
+                             f"one of {', '.join(RES_SETTINGS)}")
+        corners.append(Corner(entry["name"], entry["process"], temp, res))
     names = [corner.name for corner in corners]
     if len(set(names)) != len(names):
         raise CheckError(f"{path} repeats a corner name")

@@ -10,7 +10,8 @@ import numpy as np
 
 from nyara.checks.common import CheckError, read_figures, read_text
 from nyara.checks.layout_effects import check_log, run_ngspice
-from nyara.netlist import number
+from nyara.geometry import NM_PER_UM
+from nyara.netlist import instance_line, mos_instance, number
 from nyara.sizing.tables import kit_device
 
 SWEEP_MAX = 1.2               # V, gate drive magnitude
@@ -52,14 +53,6 @@ class Curves:
     ohm_per_um: float
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float               # C
-    res: str                  # "nom", "low" or "high"
-
-
 def diffusion(finger, fingers):
     """Drain and source area (um2) and perimeter (um) of one finger, from the drawn row.
 
@@ -74,8 +67,18 @@ def diffusion(finger, fingers):
     return drains * column, drains * edge, sources * column, sources * edge
 
 
+def finger_line(name, nets, geometry):
+    """One finger of the geometry as a kit instance, nf = 1, with its share of diffusion.
+    The kit's model bins on W, so fingers are never merged into one instance."""
+    drain, drain_edge, source, source_edge = diffusion(geometry.finger, geometry.fingers)
+    kit = kit_device(geometry.device)
+    device = mos_instance(name, kit.name, nets.split(), round(geometry.finger * NM_PER_UM),
+                          round(geometry.length * NM_PER_UM), 1, ad=drain, pd=drain_edge,
+                          **{"as": source}, ps=source_edge)
+    return instance_line(device)
+
+
 def instance(geometry):
-    """One finger of the geometry; the kit's model bins on W, so fingers are never merged."""
     kit = kit_device(geometry.device)
     if kit.polarity == "p":
         nets = "dp gp vdd vdd"
@@ -85,15 +88,15 @@ def instance(geometry):
         nets = f"dn s 0 b{geometry.key.lower()}"
     else:
         nets = "dn s 0 0"
-    return f"X{geometry.key} {nets} {kit.name} " + finger_size(geometry)
+    return finger_line(geometry.key, nets, geometry)
 
 
-def finger_size(geometry):
-    """W, L and the diffusion of one finger, as written on every simulated finger."""
-    drain, drain_edge, source, source_edge = diffusion(geometry.finger, geometry.fingers)
-    return (f"W={number(geometry.finger)} L={number(geometry.length)} nf=1 "
-            f"ad={number(drain)} pd={number(drain_edge)} as={number(source)} "
-            f"ps={number(source_edge)}")
+def deck_head(title, corner, library):
+    """Title, process section, the corner's resistor setting and temperature."""
+    lines = [f"* {title}", f".lib {library} {corner.process}"]
+    if corner.res != "nom":
+        lines.append(f".include {Path(library).parent / 'continuous' / RES_FILES[corner.res]}")
+    return lines + [f".temp {corner.temp:g}", ""]
 
 
 def vector(geometry, name):
@@ -105,16 +108,8 @@ def deck(geometries, corner, library):
     keys = [geometry.key for geometry in geometries]
     if len(set(keys)) != len(keys):
         raise CheckError("two geometries share an instance name")
-    lines = [
-        f"* operating curves at {corner.name}",
-        f".lib {library} {corner.process}",
-    ]
-    if corner.res != "nom":
-        lines.append(f".include {Path(library).parent / 'continuous' / RES_FILES[corner.res]}")
     width, length = RESISTOR_PROBE
-    lines += [
-        f".temp {corner.temp:g}",
-        "",
+    lines = deck_head(f"operating curves at {corner.name}", corner, library) + [
         f"Vr    r   0 1",
         f"Xr    r   0 0 {RESISTOR} w={number(width)} l={number(length)}",
         f"Vs    s   0 0",
