@@ -9,7 +9,7 @@ BUILD    := build
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views signoff checks decap-hand mirror-hand centroid layout-effects test pytest bench res-temp clean gmid sizing
+.PHONY: all views bias signoff checks decap-hand mirror-hand centroid layout-effects test pytest bench res-temp clean gmid sizing
 
 all: views signoff checks
 
@@ -23,6 +23,11 @@ $(VENV)/.done: pyproject.toml
 # layout, netlist and pin list of every catalogued cell
 views: $(VENV)/.done
 	$(PY) -m nyara.build --out $(BUILD)
+	$(PY) -m nyara.blocks.bias --out $(BUILD)/spice/constant_gm_bias.spice
+
+# netlist of the bias cell from the sizing file
+bias: $(VENV)/.done
+	$(PY) -m nyara.blocks.bias --out $(BUILD)/spice/constant_gm_bias.spice
 
 # every configuration; the last line of each run is its verdict
 signoff: views

@@ -17,15 +17,17 @@ sections 1 to 3, and cases R1 to R13 those of its sections 4 and 5. Cases 1 to
 explains them. Cases P1 to P8 come from the primitive review, which read the
 signed-off pair and mirror layouts and their extracted netlists and scored a
 set of random parameter draws, and P9 a probe of the netlists in ngspice. Cases
-S1 and S2 come from the first run of the sizing code. Sign-off had passed on
+S1 and S2 come from the sizing code's runs, and S3 from the first bias cell
+netlist. Sign-off had passed on
 cases P1 to P7, because the extracted netlists carry no sa or sb and the
 centroid check looks only at gate centroids. Every run named in the table was made on 2026-12-23.
 
 The first three steps of the build order (Nyara Architecture, section 11) are
 built. They hold the library core, the primitives, sign-off of
 signoff/primitives.toml and the own checks. Of step 4, the gm/ID tables and
-the sizing code are written, and the comparator's design point is open (case
-S2).
+the sizing code are written, and the comparator's design point misses both
+delay rows (case S2). Of step 5, the bias cell's netlist and its two benches
+are written, and its start-up misses at two corners (case S3).
 A case whose fix lies in a later
 step is marked not built yet, with the step and the bench or check that will
 cover it there. The sign-off run named below passed DRC and LVS on 30 of 30
@@ -352,8 +354,11 @@ cells and caught 3 of 3 faults, with the verdict SIGNOFF PASS.
        hot and cold corners carry them and the repeated rows asked for in
        section 2.3 are not needed.
      - make res-temp shows the fault (73.54, 73.55 and 73.51 kOhm at -40 C,
-       27 C and 125 C). The fix is not built yet (step 5: the bias benches at
-       every corner; step 5b: the diffusion resistor primitive).
+       27 C and 125 C). The bias bench prints r_kohm of a body of the bias
+       resistor's size at every signoff corner (85.1, 93.8 and 107.4 kOhm at
+       tt_cold, tt and tt_hot in the make sizing run of 2026-12-23), so the
+       rows of signoff/pending no longer ask for repeated rows. The diffusion
+       resistor primitive is step 5b.
    * - 4
      - The delay bench started its droop step 50 mV above the trip point
        instead of at the regulated 875 mV, so a fast droop looked quicker than
@@ -483,21 +488,30 @@ cells and caught 3 of 3 faults, with the verdict SIGNOFF PASS.
        at tt and 1.2 V, within the 10% it is held to (doc/sizing.md,
        section 2).
    * - S2
-     - The comparator of the sizing file misses the release row in
-       simulation: 14.2 ns at ss_cold and 1.2 V with codes 0 and 0, of which
-       10.2 ns pass before the second-stage output reaches VIN/2. The droop
-       edge meets its row at 9.66 ns (ss_cold, 0.9 V, codes 0 and 7).
+     - The comparator of the sizing file misses both delay rows in
+       simulation, with the tails on the bias cell's own netlist: droop
+       10.69 ns (codes 0 and 7) and release 11.91 ns (codes 0 and 0), both at
+       ss_cold and 0.9 V.
      - high
-     - Not fixed yet. The first-stage output must travel from near the pair's
-       source back to where the second stage turns off, and the second tail
-       then discharges its output against a second stage that turns off
-       slowly. Scratch runs, not committed, with more tail current, other
-       second-tail ratios and a skewed first inverter stayed between 11 ns
-       and 14 ns inside the current limit, and a second stage at twice the
-       load's current per square did not trip at ss_cold and 0.9 V. The
-       changes left are listed in doc/sizing.md, section 9.
+     - Out of reach so far. Three attempts are recorded in doc/sizing.md,
+       section 9: tail ratios and a skewed first inverter (11 ns to 14 ns),
+       three inverters with the inputs swapped (11.3 ns or more), and a
+       search over tail ratios, second-stage and inverter sizes against the
+       earlier ideal bias loop (10.57 ns). The bias cell's replica cannot
+       hold the output branch's drain at the diode at 0.9 V and the cold
+       corners, so the bias there is 14% below that ideal loop.
      - make sizing of 2026-12-23, which fails on it; nyara:sizing:comparator
-       stays in signoff/pending.
+       stays in signoff/pending with its figures.
+   * - S3
+     - The first bias cell netlist did not start at ss_cold and 0.9 V: the
+       NMOS gate floated up with the natives off, so the start-up switched
+       off, and the replica's cascode gate was left near VIN.
+     - high
+     - The start-up also pulls the replica's cascode gate low, and its
+       pull-down runs through a native on the cascode gate in series with the
+       NMOS on vbn, so it stays on until the natives can conduct.
+     - The bias_startup row of signoff/droop_detector.toml, which still fails
+       at ss_cold and 0.9 V (signoff/pending).
 
 2 Cases from the Second Review
 ------------------------------

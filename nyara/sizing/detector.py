@@ -54,8 +54,8 @@ class Targets:
     native_finger: float = 0.42
     native_fingers: int = 16
     native_length: float = 0.9
-    tail1_ratio: float = 24.0          # first tail at code 4 over the bias branch
-    tail2_ratio: float = 6.0
+    tail1_ratio: float = 22.5          # first tail at code 4 over the bias branch
+    tail2_ratio: float = 7.0
     unit_share: float = 0.015          # one trim unit over its tail at code 4
     pair_finger: float = 1.5           # um, each of eight fingers a side
     pair_fingers: int = 8
@@ -64,12 +64,13 @@ class Targets:
     load_fingers: int = 8
     load_length: float = 0.5
     stage2_length: float = 0.5
-    stage2_density: float = 1.0        # second stage's current per square over the load's
+    stage2_density: float = 1.3        # second stage's current per square over the load's;
+                                       # above 1 it trades systematic offset for delay
     tail2_length: float = 1.0          # um, second tail base, short for its drain load
     switch_finger: float = 0.42
     switch_length: float = 0.35
     inverter1_n: float = 1.0           # um, L = 0.35 um; weak, to raise the threshold
-    inverter1_p: float = 6.0           # um
+    inverter1_p: float = 3.0           # um
     inverter2_n: float = 4.0
     inverter2_p: float = 12.0
     inverter_n_length: float = 0.35
@@ -80,6 +81,8 @@ class Targets:
     body_drop: float = 0.05            # V, MN2's source on the resistor above the p-well
     leg_share: float = 1 / 16          # each of the cascode gate leg's three branches
     leg_branches: int = 3
+    replica_branches: int = 2          # the replica diode's sink and its twin, each leg_share
+    startup_stack: int = 6             # pull-up PMOS devices in series, each 0.42/8 um
     resistor_width: float = 0.5        # um
 
 
@@ -98,7 +101,8 @@ def fingers_for(width, finger):
 def unit_geometry(key, current, square_current, width_floor=0.42):
     """A trim unit of UNIT_AREA or more carrying `current` at the mirror's square current."""
     squares = current / square_current
-    length = snap(math.sqrt(UNIT_AREA / squares), 0.05)
+    length = math.ceil(math.sqrt(UNIT_AREA / squares) / 0.05 - 1e-9) * 0.05
+    length = round(length, 6)
     width = snap(max(width_floor, squares * length))
     return Geometry(key, "nfet_01v8_lvt", width, length, 1)
 
@@ -145,6 +149,38 @@ def size(targets=Targets()):
     geometries["MP2"] = Geometry("MP2", "pfet_01v8_lvt", snap(stage2_width / count),
                                  t.stage2_length, count)
     return geometries
+
+
+def bias_leg(geometries, targets=Targets()):
+    """The bias cell's devices outside the beta multiplier: the replica that holds the
+    mirror's output drain at the diode's voltage, the cascode gate leg and the start-up.
+    Each leg branch carries leg_share of the bias current: its PMOS is that share of
+    MP1's width, and its NMOS sink that share of MN1's W/L at the narrowest width."""
+    t = targets
+    mp1, mn1 = geometries["MP1"], geometries["MN1"]
+    share = t.leg_share
+    pmos = Geometry("MG1", "pfet_01v8_lvt", snap(mp1.width * share), mp1.length, 1)
+    sink_length = snap(0.42 * mn1.length / (mn1.width * share), 0.01)
+    sink = Geometry("MGS", "nfet_01v8_lvt", 0.42, sink_length, 1)
+    return {
+        "MQ": replace(mp1, key="MQ"),
+        "MD": replace(pmos, key="MD"),
+        "MR": replace(sink, key="MR"),
+        "MG1": pmos,
+        "MGT": Geometry("MGT", "nfet_01v8_lvt", 4.0, 0.5, 1),
+        "MGB": Geometry("MGB", "nfet_01v8_lvt", 0.42, 4.0, 1),
+        "MGC": Geometry("MGC", "nfet_03v3_nvt", t.native_finger, t.native_length, 1),
+        "MGF": Geometry("MGF", "nfet_01v8_lvt", 0.42, 1.0, 1),
+        "MGS": sink,
+        "MSU": Geometry("MSU", "pfet_01v8_lvt", 0.42, 8.0, t.startup_stack),
+        "MSN": Geometry("MSN", "nfet_03v3_nvt", t.native_finger, t.native_length, 4),
+        "MSD": Geometry("MSD", "nfet_01v8_lvt", 5.0, 1.0, 1),
+        "MS1": Geometry("MS1", "nfet_01v8_lvt", 0.42, 1.0, 1),
+        "MS2": Geometry("MS2", "nfet_01v8_lvt", 0.42, 1.0, 1),
+    }
+
+
+LEG_CAPACITOR = (10.0, 10.0)  # um, MiM on the cascode gate leg's high node, about 200 fF
 
 
 def intended(targets):
@@ -308,7 +344,7 @@ class Corner:
         leak_low = self.devices["MI1N"].leakage + self.devices["MI2P"].leakage
         parts = {
             "bias": 2 * self.bias,
-            "cascode_leg": t.leg_branches * t.leg_share * self.bias,
+            "cascode_leg": (t.leg_branches + t.replica_branches) * t.leg_share * self.bias,
             "startup": STARTUP,
             "tail1": self.tail(1, codes[0]),
             "tail2": tail2,

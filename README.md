@@ -544,23 +544,23 @@ the project's commands, found the current per width at VGS = 0.5 V between 0.71
 and 1.86 times that of a 5 um finger at other finger widths, because the kit's
 models are binned by width. `make sizing`
 therefore simulates one finger of every device of the design at its own width
-at each corner, refines the widths against those curves at tt, simulates the
-bias loop with its natives at every corner and supply, and simulates the
-comparator with its tails at the loop's gate voltage at every corner, supply
-and pair of the codes 0 and 7. It writes sizing/detector.toml, which steps 5
-and 6 read for both the netlist and the layout, and the report doc/sizing.md.
-The hand figures are held to the simulations at tt and 1.2 V: the bias branch
-by hand 0.500 uA against 0.481 uA in the loop, and the delays by hand 4.17 ns
-and 10.03 ns against 6.02 ns and 11.67 ns simulated, in the run of 2026-12-23.
+at each corner, refines the widths against those curves at tt, solves the bias
+cell's own netlist (section 8) at every corner and supply, and simulates the
+comparator with its tails and its second tail's cascode at that cell's gate
+voltages at every corner, supply and pair of the codes 0 and 7. It writes
+sizing/detector.toml, which steps 5 and 6 read for both the netlist and the
+layout, and the report doc/sizing.md. The hand figures are held to the
+simulations at tt and 1.2 V: the bias branch by hand 0.500 uA against 0.489 uA
+in the cell, and the delays by hand 4.20 ns and 8.29 ns against 5.94 ns and
+9.86 ns simulated, in the run of 2026-12-23.
 
-That run meets the headroom budgets (18.1 mV across the input pair at ss_cold
-and 0.9 V), the quiescent current (18.7 uA at ff_hot and 1.2 V), the droop
-delay (9.66 ns at ss_cold and 0.9 V), the offset (12.7 mV) and the trim-unit
-share (1.8%), and it misses the release delay: 14.2 ns at ss_cold and 1.2 V,
-of which 10.2 ns pass before the second-stage output reaches VIN/2. The bias
-sizing has left signoff/pending, and nyara:sizing:comparator stays there until
-a sizing meets the release row. The bias loop's current moves 7.5% from 0.9 V
-to 1.2 V at ss_cold, against the stretch row's 5%.
+That run meets the headroom budgets (21.3 mV across the input pair at ss_cold
+and 0.9 V), the quiescent current (19.5 uA at ff_hot and 1.2 V), the offset
+(14.3 mV) and the trim-unit share (1.8%), and it misses both delay rows at
+ss_cold and 0.9 V: droop 10.69 ns with codes 0 and 7, and release 11.91 ns
+with codes 0 and 0. nyara:sizing:comparator stays in signoff/pending with
+those figures. Section 9 of the report records the three attempts made, and
+its design point keeps the best of them.
 
 The kit's models choose their bin from the total width of an instance while
 BSIM4 evaluates the finger width, so an instance written with W = 4 and nf = 4
@@ -569,3 +569,36 @@ way, which LVS accepts and signoff's extracted netlists avoid, because Magic
 writes one device per finger. A schematic simulation of a primitive netlist
 fails as written, and tests/test_schematic_sim.py keeps that case as a listed
 miss until the netlists for simulation carry one instance per finger.
+
+## 8 Bias Cell
+
+The cell constant_gm_bias is a beta multiplier of two nfet_01v8_lvt devices of
+ratio 4 over an n-diffusion resistor, closed by a 64/2 um pfet_01v8_lvt mirror.
+Native cascodes (nfet_03v3_nvt) hold both NMOS drains at the level of a
+self-cascode node, set through a native copy and a follower compensated by a
+200 fF MiM capacitor. A PMOS cascode on the mirror's output branch, whose gate
+sits one source-gate voltage under the diode, holds that branch's drain at the
+diode's voltage where the supply leaves room. A start-up leg pulls the PMOS gate
+and the replica's gate low and lifts the cascode gate while the NMOS gate is
+low or the cascode gate is too low for a native to conduct. `make bias` writes
+the netlist, build/spice/constant_gm_bias.spice, from sizing/detector.toml; the
+layout is step 5b. Its ports, in subcircuit order, are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| vin | power | supply, 0.9 V to 1.2 V |
+| vss | ground | ground |
+| vbn | output | NMOS gate voltage that the comparator's tails copy |
+| vcas | output | native cascode gate voltage, for the second tail's cascode |
+
+signoff/droop_detector.toml judges the cell on its schematic with two benches.
+The bias bench prints the smaller drain-source voltage of the two natives for
+the own row bias_saturation (at least 75 mV, the largest VDSAT of the natives
+over the corners from the gm/ID tables), the current of an MN1 copy on vbn from
+0.9 V to 1.2 V for the stretch row bias_line, and r_kohm of a body of the bias
+resistor's size. The start-up bench ramps VIN in 1 us and in 100 us and prints
+ok for the own row bias_startup. In the signoff run of 2026-12-23 the natives
+kept at least 153 mV (ff_hot, 1.2 V), the line moved up to 19.8% (tt_cold)
+against the stretch row's 5%, and start-up failed at ss_cold and 0.9 V, where
+the loop stays off, and at ff_cold and 1.2 V, where the fast ramp settles after
+more than 50 us. The cascode gate leg's loop-phase bench is not written yet.

@@ -11,34 +11,36 @@ The devices below are sized from the gm/ID tables and then refined against opera
 | MN2 | constant_gm_bias | NMOS of ratio 4 over the resistor | nfet_01v8_lvt | 5 | 2 | 4 |
 | MP1 | constant_gm_bias | PMOS mirror, each branch | pfet_01v8_lvt | 8 | 2 | 8 |
 | MC1 | constant_gm_bias | native cascode, each branch | nfet_03v3_nvt | 0.42 | 0.9 | 16 |
-| MT1 | droop_comparator | first tail base | nfet_01v8_lvt | 4.91 | 2 | 23 |
-| MU1 | droop_comparator | first tail trim unit (1:2:4 row) | nfet_01v8_lvt | 2.655 | 3.65 | 1 |
-| MT2 | droop_comparator | second tail base | nfet_01v8_lvt | 4.575 | 1 | 5 |
-| MU2 | droop_comparator | second tail trim unit (1:2:4 row) | nfet_01v8_lvt | 1.285 | 7.3 | 1 |
+| MT1 | droop_comparator | first tail base | nfet_01v8_lvt | 5.025 | 2 | 21 |
+| MU1 | droop_comparator | first tail trim unit (1:2:4 row) | nfet_01v8_lvt | 2.565 | 3.8 | 1 |
+| MT2 | droop_comparator | second tail base | nfet_01v8_lvt | 5.255 | 1 | 5 |
+| MU2 | droop_comparator | second tail trim unit (1:2:4 row) | nfet_01v8_lvt | 1.385 | 6.8 | 1 |
 | MS | droop_comparator | trim switch, one per unit | nfet_01v8_lvt | 0.42 | 0.35 | 1 |
 | MK2 | droop_comparator | native cascode of the second tail | nfet_03v3_nvt | 0.42 | 0.9 | 16 |
 | MA | droop_comparator | input pair, each side | nfet_01v8_lvt | 1.5 | 1 | 8 |
 | ML | droop_comparator | PMOS load, each side | pfet_01v8_lvt | 2.5 | 0.5 | 8 |
 | MI1N | droop_comparator | first inverter NMOS | nfet_01v8_lvt | 1 | 0.35 | 1 |
-| MI1P | droop_comparator | first inverter PMOS | pfet_01v8_lvt | 6 | 0.5 | 1 |
+| MI1P | droop_comparator | first inverter PMOS | pfet_01v8_lvt | 3 | 0.5 | 1 |
 | MI2N | droop_comparator | second inverter NMOS | nfet_01v8_lvt | 4 | 0.35 | 1 |
 | MI2P | droop_comparator | second inverter PMOS | pfet_01v8_lvt | 12 | 0.5 | 1 |
-| MP2 | droop_comparator | second stage | pfet_01v8_lvt | 2.5 | 0.5 | 4 |
+| MP2 | droop_comparator | second stage | pfet_01v8_lvt | 2.33 | 0.5 | 4 |
 | RB | constant_gm_bias | bias resistor | res_generic_nd | 0.5 | 404.05 | 1 |
 
 ## 2 Bias
 
-The bias resistor is 404.05 um of n-diffusion, 93.8 kOhm at tt, which sets 0.5 uA a branch by hand where MN1's gate drive exceeds MN2's by the resistor's drop. The loop was then simulated at every corner and supply with its natives and with a PMOS cascode that holds the mirror's output drain at the diode's voltage, both cascode gates held by ideal sources at the hand figures. The budgets below use the simulated current. The hand figure takes every drain at |VDS| = 0.3 V and leaves out MN2's body effect, and it is held to the loop within 10% at tt and 1.2 V only. The native's margin is its drain-source voltage above 4 UT on the PMOS diode branch at 0.9 V, with the NMOS drains parked at the resistor's top plus 4 UT.
+The bias resistor is 404.05 um of n-diffusion, 93.8 kOhm at tt, which sets 0.5 uA a branch by hand where MN1's gate drive exceeds MN2's by the resistor's drop. The bias cell's netlist, as `make bias` writes it from the sizing file with its cascode gate leg, replica and start-up, was then solved at every corner and supply, and the budgets below use MN1's simulated current, which the tails copy. The hand figure takes every drain at |VDS| = 0.3 V and leaves out MN2's body effect, and it is held to the loop within 10% at tt and 1.2 V only. The native's margin is its drain-source voltage above 4 UT on the PMOS diode branch at 0.9 V, with the NMOS drains parked at the resistor's top plus 4 UT.
 
 | Corner | R (kOhm) | Hand (uA) | Loop at 0.9 V (uA) | Loop at 1.2 V (uA) | Line (%) | Native gate (V) | Native margin at 0.9 V (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 93.8 | 0.500 | 0.476 | 0.481 | 1.1 | 0.124 | 269 |
-| tt_cold | 85.1 | 0.454 | 0.429 | 0.444 | 3.5 | 0.166 | 184 |
-| tt_hot | 107.4 | 0.572 | 0.530 | 0.533 | 0.7 | 0.067 | 379 |
-| ss_cold | 86.1 | 0.448 | 0.403 | 0.433 | 7.5 | 0.225 | 104 |
-| ss_hot | 108.7 | 0.565 | 0.526 | 0.530 | 0.7 | 0.132 | 294 |
-| ff_cold | 83.9 | 0.460 | 0.447 | 0.455 | 1.8 | 0.109 | 266 |
-| ff_hot | 105.9 | 0.580 | 0.521 | 0.528 | 1.3 | 0.003 | 467 |
+| tt | 93.8 | 0.500 | 0.483 | 0.489 | 1.3 | 0.125 | 268 |
+| tt_cold | 85.1 | 0.454 | 0.376 | 0.452 | 20.5 | 0.157 | 195 |
+| tt_hot | 107.4 | 0.572 | 0.539 | 0.542 | 0.7 | 0.068 | 377 |
+| ss_cold | 86.1 | 0.448 | 0.348 | 0.406 | 16.6 | 0.215 | 115 |
+| ss_hot | 108.7 | 0.565 | 0.532 | 0.536 | 0.6 | 0.133 | 292 |
+| ff_cold | 83.9 | 0.460 | 0.414 | 0.464 | 12.0 | 0.103 | 272 |
+| ff_hot | 105.9 | 0.580 | 0.546 | 0.555 | 1.7 | 0.007 | 462 |
+
+MN1's current at ff_hot and 1.2 V is 1.60 times that at ss_cold and 0.9 V. At 0.9 V and the cold corners the diode sits so low that the output branch's cascode cannot reach it, and that branch runs with less drain-source voltage than the diode.
 
 ## 3 First Stage Headroom
 
@@ -46,13 +48,13 @@ At the trip point both inputs sit at 750 mV. The pair's source follows from its 
 
 | Corner | Pair source (V) | Pair above 4 UT (mV) | Tail above saturation (mV) |
 |---|---|---|---|
-| tt | 0.231 | 152 | 128 |
-| tt_cold | 0.192 | 89 | 111 |
-| tt_hot | 0.281 | 237 | 144 |
-| ss_cold | 0.169 | 18 | 89 |
-| ss_hot | 0.255 | 166 | 118 |
-| ff_cold | 0.215 | 160 | 135 |
-| ff_hot | 0.308 | 308 | 171 |
+| tt | 0.234 | 153 | 130 |
+| tt_cold | 0.200 | 92 | 120 |
+| tt_hot | 0.284 | 238 | 147 |
+| ss_cold | 0.178 | 21 | 98 |
+| ss_hot | 0.259 | 167 | 122 |
+| ff_cold | 0.221 | 163 | 140 |
+| ff_hot | 0.309 | 309 | 172 |
 
 ## 4 Quiescent Current
 
@@ -60,13 +62,13 @@ The current is counted with DROOP high, where the second tail carries its curren
 
 | Corner | Bias | Cascode leg | First tail | Second tail | Inverters | Total |
 |---|---|---|---|---|---|---|
-| tt | 0.962 | 0.090 | 12.073 | 3.019 | 0.000 | 16.195 |
-| tt_cold | 0.887 | 0.083 | 11.143 | 2.569 | 0.000 | 14.733 |
-| tt_hot | 1.067 | 0.100 | 13.346 | 3.681 | 0.106 | 18.351 |
-| ss_cold | 0.867 | 0.081 | 10.881 | 2.402 | 0.000 | 14.281 |
-| ss_hot | 1.059 | 0.099 | 13.243 | 3.539 | 0.017 | 18.007 |
-| ff_cold | 0.910 | 0.085 | 11.432 | 2.752 | 0.000 | 15.229 |
-| ff_hot | 1.056 | 0.099 | 13.213 | 3.759 | 0.562 | 18.739 |
+| tt | 0.978 | 0.153 | 11.504 | 3.578 | 0.001 | 16.263 |
+| tt_cold | 0.905 | 0.141 | 10.669 | 3.082 | 0.000 | 14.848 |
+| tt_hot | 1.085 | 0.170 | 12.703 | 4.325 | 0.106 | 18.438 |
+| ss_cold | 0.812 | 0.127 | 9.539 | 2.651 | 0.000 | 13.178 |
+| ss_hot | 1.071 | 0.167 | 12.514 | 4.159 | 0.017 | 17.979 |
+| ff_cold | 0.928 | 0.145 | 10.978 | 3.287 | 0.000 | 15.388 |
+| ff_hot | 1.110 | 0.173 | 13.025 | 4.542 | 0.562 | 19.463 |
 
 ## 5 Delay
 
@@ -74,19 +76,19 @@ The comparator was simulated at every corner, supply and pair of the codes 0 and
 
 | Corner | Droop 0.9 V | Release 0.9 V | Droop 1.2 V | Release 1.2 V |
 |---|---|---|---|---|
-| tt | 6.96 | 9.97 | 6.20 | 12.02 |
-| tt_cold | 7.52 | 11.65 | 6.33 | 13.05 |
-| tt_hot | 6.76 | 9.55 | 6.23 | 12.00 |
-| ss_cold | 9.66 | 13.70 | 7.22 | 14.19 |
-| ss_hot | 7.69 | 9.70 | 6.86 | 12.00 |
-| ff_cold | 6.24 | 10.35 | 5.60 | 12.14 |
-| ff_hot | 6.19 | 10.08 | 5.82 | 12.88 |
+| tt | 7.05 | 8.37 | 6.15 | 10.19 |
+| tt_cold | 8.13 | 10.12 | 6.14 | 10.35 |
+| tt_hot | 7.01 | 8.55 | 6.35 | 10.54 |
+| ss_cold | 10.69 | 11.91 | 7.46 | 11.69 |
+| ss_hot | 8.04 | 8.65 | 7.03 | 10.63 |
+| ff_cold | 6.46 | 8.85 | 5.40 | 9.88 |
+| ff_hot | 6.37 | 8.64 | 5.86 | 10.48 |
 
-The slowest droop edge, at ss_cold, 0.9 V, codes 0 and 7, takes 6.80 ns to the second-stage output at VIN/2 and 2.86 ns more through the inverters.
+The slowest droop edge, at ss_cold, 0.9 V, codes 0 and 7, takes 7.76 ns to the second-stage output at VIN/2 and 2.94 ns more through the inverters.
 
-The slowest release edge, at ss_cold, 1.2 V, codes 0 and 0, takes 10.20 ns to the second-stage output at VIN/2 and 3.99 ns more through the inverters.
+The slowest release edge, at ss_cold, 0.9 V, codes 0 and 0, takes 5.84 ns to the second-stage output at VIN/2 and 6.07 ns more through the inverters.
 
-The hand model integrates each edge in 5 ps steps: the first-stage output slews at the pair's differential current 50 mV past the trip point into its capacitance, the second stage's current follows it from its curve, and the second-stage output charges against the second tail to VIN/2, after which the inverters switch at full gate drive. At tt, 1.2 V and code 4 it gives 4.17 ns droop and 10.03 ns release against the simulated 6.02 ns and 11.67 ns, and it is held within 50% there.
+The hand model integrates each edge in 5 ps steps: the first-stage output slews at the pair's differential current 50 mV past the trip point into its capacitance, the second stage's current follows it from its curve, and the second-stage output charges against the second tail to VIN/2, after which the inverters switch at full gate drive. At tt, 1.2 V and code 4 it gives 4.20 ns droop and 8.29 ns release against the simulated 5.94 ns and 9.86 ns, and it is held within 50% there.
 
 ## 6 Offset
 
@@ -94,13 +96,13 @@ The random offset is the pair's and the load's, each from the fixed-seed Pelgrom
 
 | Corner | Pair sigma (mV) | Load sigma (mV) | Sigma (mV) | Systematic (mV) | Worst (mV) |
 |---|---|---|---|---|---|
-| tt | 2.40 | 3.11 | 3.93 | -0.00 | 11.78 |
-| tt_cold | 2.40 | 3.10 | 3.92 | -0.33 | 12.09 |
-| tt_hot | 2.40 | 3.22 | 4.01 | 0.62 | 12.66 |
-| ss_cold | 2.40 | 3.17 | 3.97 | -0.49 | 12.40 |
-| ss_hot | 2.40 | 3.30 | 4.08 | 0.42 | 12.65 |
-| ff_cold | 2.40 | 3.02 | 3.85 | -0.17 | 11.74 |
-| ff_hot | 2.40 | 3.14 | 3.95 | 0.84 | 12.69 |
+| tt | 2.40 | 3.11 | 3.93 | 1.19 | 12.98 |
+| tt_cold | 2.40 | 3.08 | 3.91 | 0.65 | 12.37 |
+| tt_hot | 2.40 | 3.22 | 4.02 | 2.17 | 14.21 |
+| ss_cold | 2.40 | 3.15 | 3.96 | 0.49 | 12.36 |
+| ss_hot | 2.40 | 3.30 | 4.08 | 1.95 | 14.19 |
+| ff_cold | 2.40 | 3.01 | 3.85 | 0.82 | 12.37 |
+| ff_hot | 2.40 | 3.14 | 3.95 | 2.40 | 14.25 |
 
 ## 7 Trims
 
@@ -108,15 +110,15 @@ Each tail is a base device and a 1:2:4 row of units of 12 um2 or more, at most 3
 
 | Corner | First unit (%) | Second unit (%) | First tail (uA) | Second tail (uA) |
 |---|---|---|---|---|
-| tt | 1.51 | 1.52 | 10.74 to 11.94 | 2.68 to 2.99 |
-| tt_cold | 1.53 | 1.78 | 9.66 to 10.77 | 2.19 to 2.48 |
-| tt_hot | 1.46 | 1.28 | 11.96 to 13.25 | 3.34 to 3.66 |
-| ss_cold | 1.54 | 1.80 | 9.08 to 10.12 | 1.96 to 2.23 |
-| ss_hot | 1.45 | 1.27 | 11.87 to 13.16 | 3.21 to 3.52 |
-| ff_cold | 1.54 | 1.76 | 10.07 to 11.23 | 2.39 to 2.70 |
-| ff_hot | 1.46 | 1.29 | 11.76 to 13.04 | 3.39 to 3.71 |
+| tt | 1.51 | 1.52 | 10.21 to 11.36 | 3.17 to 3.53 |
+| tt_cold | 1.55 | 1.77 | 7.95 to 8.86 | 2.25 to 2.55 |
+| tt_hot | 1.46 | 1.29 | 11.38 to 12.61 | 3.92 to 4.29 |
+| ss_cold | 1.55 | 1.79 | 7.33 to 8.18 | 2.00 to 2.26 |
+| ss_hot | 1.45 | 1.28 | 11.23 to 12.44 | 3.78 to 4.14 |
+| ff_cold | 1.54 | 1.74 | 8.80 to 9.81 | 2.59 to 2.93 |
+| ff_hot | 1.46 | 1.30 | 11.56 to 12.81 | 4.08 to 4.47 |
 
-At tt and 1.2 V the trip point moves -68.8 uV a code of the first trim and 69.4 uV a code of the second, by hand, against a systematic offset of 0.00 mV at code 4, so the trims cannot null the random offset and the offset rows hold untrimmed at code 4.
+At tt and 1.2 V the trip point moves -67.9 uV a code of the first trim and 72.4 uV a code of the second, by hand, against a systematic offset of 1.20 mV at code 4, so the trims cannot null the random offset and the offset rows hold untrimmed at code 4.
 
 ## 8 Budgets
 
@@ -124,24 +126,32 @@ Every budget is given below at its worst corner, supply and codes.
 
 | Budget | Worst | Limit | Margin | Where | State |
 |---|---|---|---|---|---|
-| bias native above 4 UT | 103.7 mV | at least 0 | 103.7 | ss_cold, 0.9 V, codes 4 and 4 | met |
-| input pair above 4 UT at the trip point | 18.06 mV | at least 0 | 18.06 | ss_cold, 0.9 V, codes 7 and 4 | met |
-| first tail above its saturation voltage | 85.56 mV | at least 0 | 85.56 | ss_cold, 1.2 V, codes 7 and 4 | met |
-| quiescent current | 18.74 uA | at most 20 | 1.261 | ff_hot, 1.2 V, codes 7 and 7 | met |
-| droop delay, simulated | 9.655 ns | at most 10 | 0.3448 | ss_cold, 0.9 V, codes 0 and 7 | met |
-| release delay, simulated | 14.19 ns | at most 10 | -4.185 | ss_cold, 1.2 V, codes 0 and 0 | missed |
-| offset, systematic plus 3 sigma | 12.69 mV | at most 15 | 2.313 | ff_hot, 0.9 V, codes 4 and 4 | met |
-| trim unit over its tail at code 4 | 1.795 % | at most 3 | 1.205 | ss_cold, 0.9 V | met |
+| bias native above 4 UT | 115.3 mV | at least 0 | 115.3 | ss_cold, 0.9 V, codes 4 and 4 | met |
+| input pair above 4 UT at the trip point | 21.27 mV | at least 0 | 21.27 | ss_cold, 0.9 V, codes 7 and 4 | met |
+| first tail above its saturation voltage | 91.3 mV | at least 0 | 91.3 | ss_cold, 1.2 V, codes 7 and 4 | met |
+| quiescent current | 19.46 uA | at most 20 | 0.5365 | ff_hot, 1.2 V, codes 7 and 7 | met |
+| droop delay, simulated | 10.69 ns | at most 10 | -0.6943 | ss_cold, 0.9 V, codes 0 and 7 | missed |
+| release delay, simulated | 11.91 ns | at most 10 | -1.914 | ss_cold, 0.9 V, codes 0 and 0 | missed |
+| offset, systematic plus 3 sigma | 14.25 mV | at most 15 | 0.746 | ff_hot, 0.9 V, codes 4 and 4 | met |
+| trim unit over its tail at code 4 | 1.79 % | at most 3 | 1.21 | ss_cold, 0.9 V | met |
 
 ## 9 Open Points
 
-No design point meets every budget: release delay, simulated missed. The simulated bias spreads 1.32 times over the corners and supplies, and the tails follow it, so current bought for delay at ss_cold and 0.9 V is paid again at ff_hot and 1.2 V.
+No design point meets every budget: droop delay, simulated, release delay, simulated missed. The simulated bias spreads 1.60 times over the corners and supplies, and the tails follow it, so current bought for delay at ss_cold and 0.9 V is paid again at ff_hot and 1.2 V.
 
-The droop edge is led by the first-stage output, which must slew from near VIN to where the second stage overcomes its tail, and the release edge by the second tail discharging the second-stage output. The changes that would buy delay are a bias whose current spreads less over the corners, a larger second tail with a second stage of the same size (current and first-stage load), a clamp that holds the first-stage output near the second stage's threshold, or a second stage that sources and sinks, which the plan set aside for leakage at ff_hot.
+Both edges are set by the first-stage output and then the second-stage output. The slow pair is the first-stage output rising from near the pair's source to where the second stage turns off, and the second tail then discharging the second-stage output through the first inverter's threshold, which at ss_cold and 0.9 V lies near 0.25 V.
+
+Three attempts were run with the delay deck of this report, in scratch runs of 2026-12-23 that are not committed, before this design point was taken:
+
+1. Tail ratios, second-tail ratios and a skewed first inverter, with the second stage at the load's current per square: the slower edge stayed between 11 ns and 14 ns inside the current limit.
+2. Three inverters with the pair's inputs swapped, which moves the slow pair of edges onto the droop row: the worse edge stayed at 11.3 ns or more at ss_cold and 0.9 V for every tail split from 18/10 to 24/6.
+3. A search over the tail ratios (14 to 26 and 4 to 12), the second stage's fingers (1 to 5) and length, and both inverters' widths and lengths, with the bias loop of the earlier report, which held the output branch's drain at the diode's voltage with an ideal source: its best point took 10.57 ns, and its second tail of 7, second stage at a higher current per square and first inverter PMOS of 3 um are kept here.
+
+With the bias cell's own replica, the bias at ss_cold and 0.9 V is 14% below that ideal loop, and the delays grow with it. The changes left are a bias that spreads less between ss_cold at 0.9 V and ff_hot at 1.2 V, or a second stage that sinks more current while it switches than at rest.
 
 ## 10 Levers and Stretch Targets
 
-The plan's four levers are measured in this run as follows. The n-diffusion resistor leaves the simulated bias spread at 1.32 times over every corner and supply. The 64/2 um PMOS mirror leaves the native 104 mV above 4 UT at its worst corner. The multi-finger first-stage devices share their drains, which this report counts in every junction capacitance. The trim unit makes the first tail at code 7 at most 1.114 times that at code 0.
+The plan's four levers are measured in this run as follows. The n-diffusion resistor leaves the simulated bias spread at 1.60 times over every corner and supply. The 64/2 um PMOS mirror leaves the native 115 mV above 4 UT at its worst corner. The multi-finger first-stage devices share their drains, which this report counts in every junction capacitance. The trim unit makes the first tail at code 7 at most 1.116 times that at code 0.
 
-Current, delay and offset scale against each other to first order: the delays with the inverse of the tail currents, the offset with the inverse square root of the pair's and load's area. From this run, 16 uA at the worst corner would stretch the slowest edge from 14.2 ns to about 16.6 ns, 7 ns on the slowest edge would take about 38 uA, and 10 mV would take the pair and load 1.61 times their area, with the first-stage capacitance and the delays growing with it. None of the three is reached without a change of topology.
+Current, delay and offset scale against each other to first order: the delays with the inverse of the tail currents, the offset with the inverse square root of the pair's and load's area. From this run, 16 uA at the worst corner would stretch the slowest edge from 11.9 ns to about 14.5 ns, 7 ns on the slowest edge would take about 33 uA, and 10 mV would take the pair and load 2.03 times their area, with the first-stage capacitance and the delays growing with it. None of the three is reached without a change of topology.
 
