@@ -511,7 +511,13 @@ cells and caught 3 of 3 faults, with the verdict SIGNOFF PASS.
        pull-down runs through a native on the cascode gate in series with the
        NMOS on vbn, so it stays on until the natives can conduct.
      - The bias_startup row of signoff/droop_detector.toml, which still fails
-       at ss_cold and 0.9 V (signoff/pending).
+       at ss_cold and 0.9 V (signoff/pending). An operating point read after
+       the fast ramp there shows the cause left: vbn floats to 0.42 V with the
+       natives off, and the pull-up stack, whose gates sit on vbn, is then too
+       weak to lift the switch gate against the series native at a cascode
+       gate of 5 mV. A pull-up gated from vss sees the whole supply, but four
+       such devices in series drew 244 nA at ff_hot and 1.2 V in a scratch
+       probe of 2026-12-23, against the 50 nA allowed, so the change is open.
 
 2 Cases from the Second Review
 ------------------------------
