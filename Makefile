@@ -21,9 +21,8 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 # layout, netlist and pin list of every catalogued cell
-views: $(VENV)/.done
+views: bias
 	$(PY) -m nyara.build --out $(BUILD)
-	$(PY) -m nyara.blocks.bias --out $(BUILD)/spice/constant_gm_bias.spice
 
 # netlist of the bias cell from the sizing file
 bias: $(VENV)/.done

@@ -85,6 +85,15 @@ def test_saturation_limit_is_the_largest_native_vdsat():
     assert row["min"] == pytest.approx(largest * 1000, abs=1.0)
 
 
+def test_bias_bench_resistor_is_the_sizing_files():
+    """The bench's resistor body must be the bias resistor, so r_kohm follows RB."""
+    _, passive = bias.read_sizing(SIZING)
+    bench = (ROOT / "benches" / "bias.sp").read_text()
+    match = re.search(r"^Xres\s.*\bw=([\d.]+)\s+l=([\d.]+)", bench, re.M)
+    assert match, "no Xres line in benches/bias.sp"
+    assert (float(match.group(1)), float(match.group(2))) == pytest.approx(passive["RB"])
+
+
 def kit_parameter(name, path):
     match = re.search(rf"\b{name}\s*=\s*([-+\d.eE]+)", path.read_text())
     assert match, f"{name} not found in {path}"

@@ -78,6 +78,11 @@ def finger_line(name, nets, geometry):
     return instance_line(device)
 
 
+def finger_lines(name, nets, geometry):
+    """Every finger of the geometry, named name0, name1 and so on."""
+    return [finger_line(f"{name}{k}", nets, geometry) for k in range(geometry.fingers)]
+
+
 def instance(geometry):
     kit = kit_device(geometry.device)
     if kit.polarity == "p":

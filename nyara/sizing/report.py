@@ -16,7 +16,7 @@ from nyara.sizing.detector import (CODES, DELAY_LIMIT, NOMINAL_CODE, OFFSET_LIMI
                                    Point, Targets, least, worst)
 from nyara.sizing import gmid
 from nyara.sizing.gmid import run_all
-from nyara.sizing.operating import RESISTOR, Device, deck_head, finger_line, run_corner
+from nyara.sizing.operating import RESISTOR, Device, deck_head, finger_lines, run_corner
 from nyara.sizing.tables import kit_device, read_pelgrom
 
 LIMITS = Path("signoff/droop_detector.limits.toml")
@@ -98,10 +98,6 @@ def design(targets, corners, library, run, workers):
 # ---------------------------------------------------------------------------
 # Bias probe
 # ---------------------------------------------------------------------------
-
-def finger_lines(name, nets, geometry):
-    return [finger_line(f"{name}{k}", nets, geometry) for k in range(geometry.fingers)]
-
 
 def bias_cell(geometries, resistor, targets):
     """The bias cell's netlist with these sizes, as nyara.blocks.bias writes it."""
