@@ -74,6 +74,8 @@ PRIMITIVES = [
     lambda: diffusion_resistor(w=0.5, l=50.5, segments=8, dummies=1),
     lambda: diffusion_resistor(w=0.42, l=2.1, segments=3, dummies=2),
     lambda: diffusion_resistor(w=1.0, l=10.0, segments=1, dummies=0),
+    lambda: diffusion_resistor(w=0.715, l=24.425, segments=4, dummies=1),
+    lambda: diffusion_resistor(w=0.525, l=2.1, segments=1, dummies=0),
 
     # one deep n-well tub around two lvt cells and a native
     lambda: tub_row([mos("nfet_01v8_lvt", w=1.0, l=0.35, fingers=2, dummies=1),

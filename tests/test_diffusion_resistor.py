@@ -2,6 +2,7 @@
 # test_diffusion_resistor.py   Diffusion resistor: netlist, ports, limits, value
 # ---------------------------------------------------------------------------
 
+import random
 import re
 import tomllib
 from pathlib import Path
@@ -11,6 +12,7 @@ import pytest
 from nyara.catalog import primitives
 from nyara.checks.common import read_figures
 from nyara.checks.layout_effects import check_log, model_library, run_ngspice
+from nyara.geometry import GRID, NM_PER_UM, um
 from nyara.primitives import diffusion_resistor as module
 from nyara.primitives.diffusion_resistor import DEVICE, diffusion_resistor
 
@@ -105,6 +107,76 @@ def test_catalog_holds_the_bias_size_and_another():
     assert len(names) >= 2
     assert "diffres_w0p5_l50p5_s8_d1" in names
     assert BIAS_SIZE["segments"] * BIAS_SIZE["l"] == pytest.approx(404)
+
+
+# ---------------------------------------------------------------------------
+# Odd widths: an odd count of 5 nm steps across the strip
+# ---------------------------------------------------------------------------
+
+ODD_WIDTH_SIZES = [dict(w=0.525, l=2.1, segments=1, dummies=0),
+                   dict(w=0.715, l=24.425, segments=4, dummies=1)]
+
+# sizes inside the limits drawn at random; no upper limit is documented, so
+# w stops at 2 um, l at 25 um, segments at 8 and dummies at 2
+DRAW_SEED = 20261223
+DRAW_COUNT = 100
+
+
+def all_on_grid(cell):
+    return all(rect.on_grid() for _, rect in cell.flat_shapes())
+
+
+def odd_width(size):
+    return round(size["w"] * NM_PER_UM) // GRID % 2 == 1
+
+
+def random_sizes(seed, count):
+    draw = random.Random(seed)
+    return [dict(w=um(draw.randrange(420, 2005, GRID)), l=um(draw.randrange(2100, 25005, GRID)),
+                 segments=draw.randint(1, 8), dummies=draw.randint(0, 2))
+            for _ in range(count)]
+
+
+@pytest.mark.parametrize("size", ODD_WIDTH_SIZES)
+def test_odd_width_builds_on_grid(size):
+    cell = diffusion_resistor(**size)
+    assert all_on_grid(cell)
+    assert len(devices(cell)) == size["segments"]
+
+
+@pytest.mark.parametrize("size", ODD_WIDTH_SIZES)
+def test_odd_width_contacts_within_half_a_step_of_the_strip_centre(size):
+    cell = diffusion_resistor(**size)
+    bodies = drawn_bodies(cell)
+    strips = [r for layer, r in cell.flat_shapes() if layer == "diff"]
+    mcons = [r for layer, r in cell.flat_shapes() if layer == "mcon"]
+    for body in bodies[size["dummies"]:size["dummies"] + size["segments"]]:
+        (strip,) = [s for s in strips if s.contains(body)]
+        ends = [m for m in mcons if strip.contains(m)]
+        assert any(m.y1 < body.y0 for m in ends) and any(m.y0 > body.y1 for m in ends)
+        assert all(abs((m.x0 + m.x1) - (body.x0 + body.x1)) == GRID for m in ends)
+
+
+def test_catalog_holds_both_odd_widths():
+    names = [cell.name for cell in primitives()]
+    for size in ODD_WIDTH_SIZES:
+        assert odd_width(size)
+        assert diffusion_resistor(**size).name in names
+
+
+def test_random_draws_build_on_grid():
+    sizes = random_sizes(DRAW_SEED, DRAW_COUNT)
+    assert sum(odd_width(size) for size in sizes) >= DRAW_COUNT // 4
+    failed = []
+    for size in sizes:
+        try:
+            cell = diffusion_resistor(**size)
+        except ValueError as error:
+            failed.append(f"{size}: {error}")
+            continue
+        if not all_on_grid(cell):
+            failed.append(f"{size}: shapes off the grid")
+    assert not failed, f"{len(failed)} of {DRAW_COUNT} draws failed:\n" + "\n".join(failed)
 
 
 # ---------------------------------------------------------------------------

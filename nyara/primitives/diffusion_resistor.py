@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from nyara.cell import Cell
 from nyara.devices import check_count, lookup
-from nyara.geometry import NM_PER_UM, Rect, bounding, draw_cuts, size_tag, to_nm, um
+from nyara.geometry import NM_PER_UM, Rect, bounding, draw_cuts, size_tag, snap_down, to_nm, um
 from nyara.netlist import Instance
 from nyara.primitives.fingers import (DIFF_TO_LICON, LI_END, LICON, LICON_SPACE, M1_SIDE, MCON,
                                       ring_opening, tie_to_ring)
@@ -104,7 +104,9 @@ def draw_head(cell, x0, w, y_near, downward, strapped=True):
     if not strapped:
         return li, None
 
-    mx = x0 + w // 2 - MCON // 2
+    # An odd count of grid steps across the strip leaves no grid line at its
+    # centre, so the mcons sit 2.5 nm left of it.
+    mx = x0 + snap_down((w - MCON) // 2)
     stack = via_stack(cell, Rect(mx, li.y0 + M1_SIDE, mx + MCON, li.y1 - M1_SIDE), "li1", "met1",
                       along="y")
     return li, stack.pads["met1"]
