@@ -9,9 +9,11 @@ BUILD    := build
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views picture bias detector bias-loop-probe signoff checks decap-hand mirror-hand centroid layout-effects test pytest bench res-temp clean gmid sizing bias-probe
+.PHONY: all views picture bias detector bias-loop-probe signoff checks decap-hand mirror-hand centroid layout-effects test pytest bench clean gmid sizing bias-probe
 
-all: views signoff checks
+# views, then signoff, then the own checks on that run
+all: signoff
+	$(MAKE) checks
 
 # environment
 $(VENV)/.done: pyproject.toml
@@ -55,25 +57,33 @@ signoff: views
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# own checks, read from the sign-off run just made
+# own checks on the last sign-off run of signoff/primitives.toml, without starting one;
+# a check stops when a file of that run is missing
+PRIMITIVES_RUN := $(BUILD)/signoff/primitives
+signoff-run     = @for path in $(1); do test -e $$path || \
+                    { echo "$@: $$path is missing; run make signoff first"; exit 1; }; done
+
 checks: decap-hand mirror-hand centroid layout-effects
 
-decap-hand: signoff
+decap-hand: $(VENV)/.done
+	$(call signoff-run,$(PRIMITIVES_RUN)/spec/values.csv)
 	$(PY) -m nyara.checks.decap_hand --config signoff/primitives.toml \
-	  --values $(BUILD)/signoff/primitives/spec/values.csv
+	  --values $(PRIMITIVES_RUN)/spec/values.csv
 
-mirror-hand: signoff
+mirror-hand: $(VENV)/.done
+	$(call signoff-run,$(PRIMITIVES_RUN)/spec/mirror/tt/run.log)
 	$(PY) -m nyara.checks.mirror_hand --config signoff/primitives.toml \
-	  --log $(BUILD)/signoff/primitives/spec/mirror/tt/run.log
+	  --log $(PRIMITIVES_RUN)/spec/mirror/tt/run.log
 
 centroid: $(VENV)/.done
 	$(PY) -m nyara.checks.centroid
 
 # diffusion stress of the drawn fingers at tt, and the extracted wiring capacitance of
 # each pair, for every catalogued pair and mirror row
-layout-effects: signoff
+layout-effects: $(VENV)/.done
+	$(call signoff-run,$(BUILD)/gds $(PRIMITIVES_RUN)/netlists)
 	$(PY) -m nyara.checks.layout_effects --gds $(BUILD)/gds \
-	  --netlists $(BUILD)/signoff/primitives/netlists --run $(BUILD)/checks/layout_effects
+	  --netlists $(PRIMITIVES_RUN)/netlists --run $(BUILD)/checks/layout_effects
 
 pytest: $(VENV)/.done
 	$(PY) -m pytest -q
@@ -84,15 +94,6 @@ test: pytest
 # generation time of each primitive size, median of 7 runs
 bench: $(VENV)/.done
 	$(PY) -m nyara.build --out $(BUILD)/bench --bench 7
-
-# kit xhigh_po resistance at -40, 27 and 125 C, outside sign-off
-res-temp:
-	@mkdir -p $(BUILD)/probes
-	@for temp in -40 27 125; do \
-	  sed "s|@PDK_ROOT@|$(PDK_ROOT)|; s|@TEMP@|$$temp|g" benches/probes/res_temp.sp \
-	    > $(BUILD)/probes/res_temp_$$temp.sp; \
-	  ngspice -b $(BUILD)/probes/res_temp_$$temp.sp 2>&1 | grep -E '^(temp_c|r_kohm)' || exit 1; \
-	done
 
 # native cascode headroom and leg currents of the bias cell's schematic at every corner
 # and both supplies, outside sign-off; BIAS_NETLIST and BIAS_PROBES point it at another
