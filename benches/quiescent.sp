@@ -8,15 +8,13 @@ Vreg  vreg  0  0.85
 Vref  vref  0  0.75
 Cload droop 0  100f
 
-* trim bits at VIN levels, bit 0 first
-Et10  t10   0  vin 0 {trim1 - 2 * floor(trim1 / 2)}
-Et11  t11   0  vin 0 {floor(trim1 / 2) - 2 * floor(trim1 / 4)}
-Et12  t12   0  vin 0 {floor(trim1 / 4) - 2 * floor(trim1 / 8)}
-Et20  t20   0  vin 0 {trim2 - 2 * floor(trim2 / 2)}
-Et21  t21   0  vin 0 {floor(trim2 / 2) - 2 * floor(trim2 / 4)}
-Et22  t22   0  vin 0 {floor(trim2 / 4) - 2 * floor(trim2 / 8)}
+* trim codes
+Vcode1 code1  0  {trim1}
+Vcode2 code2  0  {trim2}
+.include $ROOT/benches/lib/trim.sp
 
-Xdut  vin 0 vreg vref droop t10 t11 t12 t20 t21 t22 droop_detector
+Xdut  vin 0 vreg vref droop tail1_trim0 tail1_trim1 tail1_trim2
++     tail2_trim0 tail2_trim1 tail2_trim2 droop_detector
 .nodeset v(xdut.vbn)=0.45 v(xdut.vcas)=0.2 v(xdut.xbias.r)=0.05
 
 .control

@@ -8,7 +8,6 @@
 * n mod 8, while the other tail holds the corner's code.
 .func outer(n) {floor((n + 0.5) / 8)}
 .func inner(n) {floor(n + 0.5) - 8 * floor((n + 0.5) / 8)}
-.func bit(code, b) {floor(code / 2 ** b) - 2 * floor(code / 2 ** (b + 1))}
 
 * A code step is about 0.3% of the VIN current, so the relative tolerance is
 * tightened to resolve a step of a few nA.
@@ -19,15 +18,10 @@ Vpoint point        0  0
 Vsel   sel          0  0
 Vin    vin          0  {vdd}
 
-* trim pins at VIN levels, bit 0 first
+* codes of each point, and the trim pins at VIN levels
 Bcode1 code1        0  V = abs(v(sel) - 1) < 0.5 ? inner(v(point)) : {trim1}
 Bcode2 code2        0  V = abs(v(sel) - 2) < 0.5 ? inner(v(point)) : {trim2}
-Bt1b0  tail1_trim0  0  V = v(vin) * bit(v(code1), 0)
-Bt1b1  tail1_trim1  0  V = v(vin) * bit(v(code1), 1)
-Bt1b2  tail1_trim2  0  V = v(vin) * bit(v(code1), 2)
-Bt2b0  tail2_trim0  0  V = v(vin) * bit(v(code2), 0)
-Bt2b1  tail2_trim1  0  V = v(vin) * bit(v(code2), 1)
-Bt2b2  tail2_trim2  0  V = v(vin) * bit(v(code2), 2)
+.include $ROOT/benches/lib/trim.sp
 
 * inputs of each state
 Breg   vreg         0  V = outer(v(point)) < 0.5 ? 0.70 : outer(v(point)) < 1.5 ? 0.75 : 0.05

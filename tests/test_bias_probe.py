@@ -55,13 +55,6 @@ def probe_deck(path, supply):
     return deck
 
 
-def bench_deck(path, supply):
-    """benches/bias.sp at tt, with the model, supply and netlist lines ahead of its body."""
-    title, body = BENCH.read_text().split("\n", 1)
-    return "\n".join([title, f".lib {model_library()} tt", ".temp 27",
-                      f".param vdd={supply}", f".include {path}", body])
-
-
 def run(deck, folder, names):
     log = run_ngspice(deck, folder)
     check_log(log)
@@ -109,9 +102,10 @@ def probe_tt(drawn, tmp_path_factory):
     return run(probe_deck(drawn, 1.2), tmp_path_factory.mktemp("probe"), PROBE_FIGURES)
 
 
-@pytest.fixture(scope="module")
-def bench_tt(drawn, tmp_path_factory):
-    return run(bench_deck(drawn, 1.2), tmp_path_factory.mktemp("bench"), BENCH_FIGURES)
+@pytest.fixture
+def bench_tt(drawn, bench):
+    return read_figures(bench("benches/bias.sp", drawn.read_text(), "drawn", vdd=1.2),
+                        BENCH_FIGURES)
 
 
 # ---------------------------------------------------------------------------
@@ -171,10 +165,10 @@ def test_branch_current_against_the_weak_inversion_equation(probe_tt, bench_tt):
     assert not in_band(hand(ratio) / 2)
 
 
-def test_saturation_row_senses_the_shorted_natives(bench_tt, tmp_path):
+def test_saturation_row_senses_the_shorted_natives(bench_tt, bench, tmp_path):
     limit = saturation_limit()
-    shorted = run(bench_deck(shorted_netlist(tmp_path), 1.2), tmp_path / "bench",
-                  BENCH_FIGURES)
+    cell = shorted_netlist(tmp_path).read_text()
+    shorted = read_figures(bench("benches/bias.sp", cell, "shorted", vdd=1.2), BENCH_FIGURES)
 
     assert shorted["native_vds_mv"] < limit
     assert bench_tt["native_vds_mv"] > limit

@@ -2,8 +2,6 @@
 # test_delay.py   Delay testbench on stand-in cells and the detector
 # ---------------------------------------------------------------------------
 
-from pathlib import Path
-
 import pytest
 
 from nyara.blocks import comparator, detector
@@ -12,9 +10,6 @@ from nyara.checks.layout_effects import check_log, model_library, run_ngspice
 from nyara.sizing.operating import deck_head
 from nyara.sizing.report import LIMITS, delay_deck, read_corners, run_delay
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "delay"
-BENCH = ROOT / "benches" / "delay.sp"
 NAMES = ("trip_mv", "droop_ns", "release_ns")
 LIMIT = 10                    # ns, both locked rows
 WIRING = ("Cx ", "Cy ", "Cz ", "Cw ")
@@ -33,34 +28,26 @@ def printed(log):
     return found
 
 
-def run_bench(head, cell, folder):
-    """The bench as signoff runs it at 1.2 V and codes 4 and 4: models, the cell, the
-    corner's parameters, the deck."""
-    body = BENCH.read_text().split("\n", 1)[1]
-    deck = "\n".join(["* delay bench", *head, cell, ".param vdd=1.2 trim1=4 trim2=4", body])
-    log = run_ngspice(deck, folder)
-    check_log(log)
-    return printed(log)
+def run_bench(bench, cell, folder="."):
+    """The bench at 1.2 V and codes 4 and 4."""
+    return printed(bench("benches/delay.sp", cell, folder, vdd=1.2, trim1=4, trim2=4))
 
 
 # ---------------------------------------------------------------------------
 # Stand-in cells
 # ---------------------------------------------------------------------------
 
-def stand_in(tmp_path, rise, fall, trip=0.7437, sense=1, drop=0.05):
+def stand_in(bench, rise, fall, trip=0.7437, sense=1, drop=0.05):
     """Figures of a stand-in whose DROOP rises and falls the given seconds after VREG
     crosses the given trip point."""
-    fields = {"trip": trip, "sense": sense, "short": min(rise, fall), "long": max(rise, fall),
-              "and_weight": int(rise > fall), "drop": drop}
-    text = (CASES / "delay_cell.sp").read_text()
-    for key, value in fields.items():
-        text = text.replace("{" + key + "}", str(value))
-    return run_bench([], text, tmp_path)
+    cell = bench.cell("delay/delay_cell.sp", trip=trip, sense=sense, short=min(rise, fall),
+                      long=max(rise, fall), and_weight=int(rise > fall), drop=drop)
+    return run_bench(bench, cell)
 
 
-def no_passing_figure(tmp_path, **fields):
+def no_passing_figure(bench, **fields):
     try:
-        figures = stand_in(tmp_path, **fields)
+        figures = stand_in(bench, **fields)
     except CheckError:
         return True
     return all(not 0 < figures.get(name, -1) <= LIMIT for name in ("droop_ns", "release_ns"))
@@ -68,57 +55,57 @@ def no_passing_figure(tmp_path, **fields):
 
 @pytest.mark.parametrize("rise, fall", [(3e-9, 7e-9), (7e-9, 3e-9), (9.9e-9, 10.1e-9),
                                         (10.1e-9, 9.9e-9)])
-def test_each_edge_prints_its_own_delay(tmp_path, rise, fall):
-    figures = stand_in(tmp_path, rise, fall)
+def test_each_edge_prints_its_own_delay(bench, rise, fall):
+    figures = stand_in(bench, rise, fall)
     assert figures["droop_ns"] == pytest.approx(rise * 1e9, abs=0.01)
     assert figures["release_ns"] == pytest.approx(fall * 1e9, abs=0.01)
 
 
 @pytest.mark.parametrize("trip", [0.7213, 0.7789])
-def test_trip_point_is_the_stand_ins(tmp_path, trip):
-    assert stand_in(tmp_path, 2e-9, 2e-9, trip=trip)["trip_mv"] == pytest.approx(trip * 1e3,
+def test_trip_point_is_the_stand_ins(bench, trip):
+    assert stand_in(bench, 2e-9, 2e-9, trip=trip)["trip_mv"] == pytest.approx(trip * 1e3,
                                                                                  abs=0.01)
 
 
-def test_a_droop_that_never_rises_gives_no_figure(tmp_path):
-    assert no_passing_figure(tmp_path, rise=2e-9, fall=2e-9, trip=0.65)
+def test_a_droop_that_never_rises_gives_no_figure(bench):
+    assert no_passing_figure(bench, rise=2e-9, fall=2e-9, trip=0.65)
 
 
-def test_a_droop_of_the_wrong_sense_gives_no_figure(tmp_path):
-    assert no_passing_figure(tmp_path, rise=2e-9, fall=2e-9, sense=-1)
+def test_a_droop_of_the_wrong_sense_gives_no_figure(bench):
+    assert no_passing_figure(bench, rise=2e-9, fall=2e-9, sense=-1)
 
 
-def test_edges_that_never_come_give_no_figure(tmp_path):
-    assert no_passing_figure(tmp_path, rise=1e-6, fall=1e-6)
+def test_edges_that_never_come_give_no_figure(bench):
+    assert no_passing_figure(bench, rise=1e-6, fall=1e-6)
 
 
-def test_a_droop_edge_after_the_release_step_gives_no_figure(tmp_path):
-    assert no_passing_figure(tmp_path, rise=65e-9, fall=2e-9)
+def test_a_droop_edge_after_the_release_step_gives_no_figure(bench):
+    assert no_passing_figure(bench, rise=65e-9, fall=2e-9)
 
 
-def test_a_droop_edge_just_inside_the_hold_is_printed(tmp_path):
-    figures = stand_in(tmp_path, 59.8e-9, 2e-9)
+def test_a_droop_edge_just_inside_the_hold_is_printed(bench):
+    figures = stand_in(bench, 59.8e-9, 2e-9)
     assert figures["droop_ns"] == pytest.approx(59.8, abs=0.01)
 
 
-def test_a_droop_edge_just_past_the_hold_is_not_printed(tmp_path):
-    figures = stand_in(tmp_path, 60.1e-9, 2e-9)
+def test_a_droop_edge_just_past_the_hold_is_not_printed(bench):
+    figures = stand_in(bench, 60.1e-9, 2e-9)
     assert "droop_ns" not in figures and "release_ns" not in figures
 
 
 @pytest.mark.parametrize("drop", [0.009, 0.0002])
-def test_a_bias_loop_that_does_not_conduct_gives_no_figure(tmp_path, drop):
-    assert no_passing_figure(tmp_path, rise=2e-9, fall=2e-9, drop=drop)
+def test_a_bias_loop_that_does_not_conduct_gives_no_figure(bench, drop):
+    assert no_passing_figure(bench, rise=2e-9, fall=2e-9, drop=drop)
 
 
-def test_a_bias_loop_just_conducting_prints_its_figures(tmp_path):
-    figures = stand_in(tmp_path, 2e-9, 2e-9, drop=0.011)
+def test_a_bias_loop_just_conducting_prints_its_figures(bench):
+    figures = stand_in(bench, 2e-9, 2e-9, drop=0.011)
     assert figures["droop_ns"] == pytest.approx(2, abs=0.01)
 
 
-def test_a_missing_cell_fails(tmp_path):
+def test_a_missing_cell_fails(bench):
     with pytest.raises(CheckError):
-        run_bench([], "", tmp_path)
+        run_bench(bench, "")
 
 
 # ---------------------------------------------------------------------------
@@ -146,7 +133,7 @@ def bias_gates(head, netlist, folder):
     return values["vbn_v"], values["vcas_v"]
 
 
-def test_detector_delays_agree_with_the_sizing_deck_at_tt(tmp_path):
+def test_detector_delays_agree_with_the_sizing_deck_at_tt(bench, tmp_path):
     """Codes 4 and 4 at 1.2 V. The sizing deck feeds the tails from ideal sources at the
     bias cell's own gate voltages and steps around 750 mV rather than the measured trip
     point. Its 5 fF of wiring on four nodes is taken out, because the schematic carries
@@ -155,7 +142,7 @@ def test_detector_delays_agree_with_the_sizing_deck_at_tt(tmp_path):
     corner = next(corner for corner in read_corners(LIMITS, library) if corner.name == "tt")
     head = deck_head("tt", corner, library)[1:]
     netlist = detector.netlist()
-    figures = run_bench(head, netlist, tmp_path / "bench")
+    figures = run_bench(bench, netlist, "bench")
     vbn, cascode = bias_gates(head, netlist, tmp_path / "gates")
 
     deck = delay_deck(comparator.read_sizing(), corner, 1.2, (4, 4), library, vbn, cascode)

@@ -3,45 +3,31 @@
 # ---------------------------------------------------------------------------
 
 import tomllib
-from pathlib import Path
 
 import pytest
 
 from nyara.blocks import detector
 from nyara.checks.common import CheckError, read_figures
-from nyara.checks.layout_effects import check_log, model_library, run_ngspice
 
 from test_bias import SIZING
 
-ROOT = Path(__file__).resolve().parent.parent
-CELL = ROOT / "tests" / "cases" / "trim" / "trim_cell.sp"
-BENCH = ROOT / "benches" / "trim.sp"
 CURRENTS = [f"tail{tail}_ua_{code}" for tail in (1, 2) for code in range(8)]
 EVEN1 = [10.0 + 0.2 * code for code in range(8)]
 EVEN2 = [3.0 + 0.05 * code for code in range(8)]
 
 
-def run_bench(cell_text, folder, names, models="", vdd=1.2):
-    body = BENCH.read_text().split("\n", 1)[1]
-    deck = "\n".join(["* trim testbench on a stand-in", models,
-                      f".param vdd={vdd} trim1=4 trim2=4", cell_text, body])
-    log = run_ngspice(deck, folder)
-    check_log(log)
-    return read_figures(log, names)
+def run_bench(bench, cell, names, vdd=1.2):
+    return read_figures(bench("benches/trim.sp", cell, vdd=vdd, trim1=4, trim2=4), names)
 
 
-def stand_in(tail1=EVEN1, tail2=EVEN2, sense=1):
+def stand_in(bench, tail1=EVEN1, tail2=EVEN2, sense=1):
     fields = {f"tail1_{code}": value for code, value in enumerate(tail1)}
     fields |= {f"tail2_{code}": value for code, value in enumerate(tail2)}
-    fields["sense"] = sense
-    text = CELL.read_text()
-    for key, value in fields.items():
-        text = text.replace("{" + key + "}", str(value))
-    return text
+    return bench.cell("trim/trim_cell.sp", sense=sense, **fields)
 
 
-def trim(tmp_path, **fields):
-    return run_bench(stand_in(**fields), tmp_path, ["monotonic", "dnl_lsb"] + CURRENTS)
+def trim(bench, **fields):
+    return run_bench(bench, stand_in(bench, **fields), ["monotonic", "dnl_lsb"] + CURRENTS)
 
 
 def bumped(values, code, amount):
@@ -53,28 +39,28 @@ def bumped(values, code, amount):
 # Monotonic
 # ---------------------------------------------------------------------------
 
-def test_even_steps_are_monotonic_with_no_dnl(tmp_path):
-    figures = trim(tmp_path)
+def test_even_steps_are_monotonic_with_no_dnl(bench):
+    figures = trim(bench)
     assert figures["monotonic"] == 1
     assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-3)
 
 
 @pytest.mark.parametrize("tail", [1, 2])
-def test_a_code_just_below_the_one_before_is_not_monotonic(tmp_path, tail):
+def test_a_code_just_below_the_one_before_is_not_monotonic(bench, tail):
     """Code 5 sits 1 nA under code 4 on one tail."""
     base = EVEN1 if tail == 1 else EVEN2
     step = base[1] - base[0]
     fields = {f"tail{tail}": bumped(base, 5, -step - 0.001)}
-    figures = trim(tmp_path, **fields)
+    figures = trim(bench, **fields)
     assert figures["monotonic"] == 0
 
 
 @pytest.mark.parametrize("tail", [1, 2])
-def test_a_small_rising_step_is_still_monotonic(tmp_path, tail):
+def test_a_small_rising_step_is_still_monotonic(bench, tail):
     base = EVEN1 if tail == 1 else EVEN2
     step = base[1] - base[0]
     fields = {f"tail{tail}": bumped(base, 5, -step + 0.001)}
-    assert trim(tmp_path, **fields)["monotonic"] == 1
+    assert trim(bench, **fields)["monotonic"] == 1
 
 
 # ---------------------------------------------------------------------------
@@ -90,23 +76,23 @@ def step_error(base, code, dnl):
 
 
 @pytest.mark.parametrize("dnl", [0.52, -0.52, 0.48, -0.48])
-def test_dnl_just_past_and_inside_half_an_lsb_in_either_direction(tmp_path, dnl):
-    figures = trim(tmp_path, tail2=step_error(EVEN2, 3, dnl))
+def test_dnl_just_past_and_inside_half_an_lsb_in_either_direction(bench, dnl):
+    figures = trim(bench, tail2=step_error(EVEN2, 3, dnl))
     assert figures["dnl_lsb"] == pytest.approx(dnl, abs=0.005)
 
 
-def test_worst_dnl_when_the_first_tail_is_worse(tmp_path):
-    figures = trim(tmp_path, tail1=step_error(EVEN1, 6, -0.4), tail2=step_error(EVEN2, 2, 0.3))
+def test_worst_dnl_when_the_first_tail_is_worse(bench):
+    figures = trim(bench, tail1=step_error(EVEN1, 6, -0.4), tail2=step_error(EVEN2, 2, 0.3))
     assert figures["dnl_lsb"] == pytest.approx(-0.4, abs=0.005)
 
 
-def test_worst_dnl_when_the_second_tail_is_worse(tmp_path):
-    figures = trim(tmp_path, tail1=step_error(EVEN1, 6, 0.3), tail2=step_error(EVEN2, 2, -0.4))
+def test_worst_dnl_when_the_second_tail_is_worse(bench):
+    figures = trim(bench, tail1=step_error(EVEN1, 6, 0.3), tail2=step_error(EVEN2, 2, -0.4))
     assert figures["dnl_lsb"] == pytest.approx(-0.4, abs=0.005)
 
 
-def test_a_tail_with_no_range_gives_minus_one(tmp_path):
-    figures = trim(tmp_path, tail2=[3.0] * 8)
+def test_a_tail_with_no_range_gives_minus_one(bench):
+    figures = trim(bench, tail2=[3.0] * 8)
     assert figures["monotonic"] == 0
     assert figures["dnl_lsb"] == -1
 
@@ -115,10 +101,10 @@ def test_a_tail_with_no_range_gives_minus_one(tmp_path):
 # Tail currents
 # ---------------------------------------------------------------------------
 
-def test_every_code_reads_back_its_tail_current(tmp_path):
+def test_every_code_reads_back_its_tail_current(bench):
     tail1 = [9.7, 10.0, 10.4, 10.5, 11.0, 11.1, 11.5, 12.0]
     tail2 = [2.9, 3.1, 3.15, 3.2, 3.4, 3.5, 3.55, 3.7]
-    figures = trim(tmp_path, tail1=tail1, tail2=tail2)
+    figures = trim(bench, tail1=tail1, tail2=tail2)
     for code in range(8):
         assert figures[f"tail1_ua_{code}"] == pytest.approx(tail1[code], abs=1e-3)
         assert figures[f"tail2_ua_{code}"] == pytest.approx(tail2[code], abs=1e-3)
@@ -128,27 +114,26 @@ def test_every_code_reads_back_its_tail_current(tmp_path):
 # Broken inputs
 # ---------------------------------------------------------------------------
 
-def test_a_swapped_output_gives_no_figures(tmp_path):
+def test_a_swapped_output_gives_no_figures(bench):
     with pytest.raises(CheckError):
-        trim(tmp_path, sense=-1)
+        trim(bench, sense=-1)
 
 
-def test_a_missing_cell_fails(tmp_path):
+def test_a_missing_cell_fails(bench):
     with pytest.raises(CheckError):
-        run_bench("* no cell here", tmp_path, ["monotonic", "dnl_lsb"])
+        run_bench(bench, "* no cell here", ["monotonic", "dnl_lsb"])
 
 
 # ---------------------------------------------------------------------------
 # The detector at tt, 1.2 V, code 4 against the sizing file
 # ---------------------------------------------------------------------------
 
-def test_code_4_tail_currents_match_the_sizing(tmp_path):
+def test_code_4_tail_currents_match_the_sizing(bench):
     """Base device plus four units of each tail, as the sizing intends."""
     sizing = tomllib.loads(SIZING.read_text())["droop_comparator"]
     hand1 = sizing["MT1"]["current_ua"] + 4 * sizing["MU1"]["current_ua"]
     hand2 = sizing["MT2"]["current_ua"] + 4 * sizing["MU2"]["current_ua"]
-    models = f".lib {model_library()} tt"
-    figures = run_bench(detector.netlist(SIZING), tmp_path, ["monotonic"] + CURRENTS, models)
+    figures = run_bench(bench, detector.netlist(SIZING), ["monotonic"] + CURRENTS)
     assert figures["tail1_ua_4"] == pytest.approx(hand1, rel=0.2)
     assert figures["tail2_ua_4"] == pytest.approx(hand2, rel=0.2)
     assert figures["monotonic"] == 1
