@@ -2,6 +2,7 @@
 # catalog.py   Cells built by make, by sign-off configuration
 # ---------------------------------------------------------------------------
 
+from nyara.blocks import bias
 from nyara.blocks.tub import tub_row
 from nyara.primitives.diff_pair import diff_pair
 from nyara.primitives.diffusion_resistor import diffusion_resistor
@@ -85,8 +86,6 @@ PRIMITIVES = [
 # Blocks of the droop detector, drawn from the sizing file; the netlist each writes is
 # the one its own make target writes from the same file.
 def bias_cell():
-    from nyara.blocks import bias      # blocks import the own checks, which read this file
-
     return bias.layout(*bias.read_sizing())
 
 

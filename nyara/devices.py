@@ -4,6 +4,7 @@
 
 from dataclasses import dataclass
 
+from nyara.errors import CheckError
 from nyara.geometry import NM_PER_UM, to_nm
 from nyara.rules import rule
 
@@ -65,6 +66,14 @@ def lookup(name):
         known = ", ".join(sorted(DEVICES))
         raise ValueError(f"device '{name}' is not a Nyara MOS device; known devices: {known}")
     return DEVICES[full]
+
+
+def kit_device(name):
+    """The device named by a sizing file or table, refused as a CheckError when unknown."""
+    try:
+        return lookup(name)
+    except ValueError as error:
+        raise CheckError(str(error)) from None
 
 
 # ---------------------------------------------------------------------------

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from nyara.blocks import bias
-from nyara.checks.common import CheckError
+from nyara.errors import CheckError
 from nyara.sizing import tables
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -138,8 +138,7 @@ def test_resistor_at_125c_against_sheet_resistance_and_coefficients(tmp_path):
     """The bias resistor's body at tt and 125 C in ngspice against 120 Ohm per square,
     tc1 and tc2 of the kit, referred to the model's 30 C. The model's dw term widens the
     body by a few percent; the hand figure takes nfom_dw/2 once, and 2% covers the rest."""
-    from nyara.checks.layout_effects import check_log, model_library, run_ngspice
-    from nyara.checks.common import read_figures
+    from nyara.ngspice import check_log, model_library, read_figures, run_ngspice
 
     _, passive = bias.read_sizing(SIZING)
     width, length = passive["RB"]

@@ -8,7 +8,8 @@ import pytest
 
 from nyara.blocks import bias
 from nyara.checks import bias_loop
-from nyara.checks.common import CheckError
+from nyara.errors import CheckError
+from nyara.ngspice import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / bias_loop.BENCH
@@ -40,7 +41,7 @@ def typical(tmp_path_factory):
     opened = folder / "constant_gm_bias_open.spice"
     opened.write_text(bias_loop.opened(netlist.read_text()))
     point = next(((corner, vdd) for corner, vdd in bias_loop.points(CONFIG)
-                  if corner["name"] == "tt" and vdd == 1.2), None)
+                  if corner.name == "tt" and vdd == 1.2), None)
     assert point, "no tt point at 1.2 V in the configuration"
     probe = bias_loop.run(PROBE, *point, opened, folder / "probe")
     return folder, netlist, point, probe
@@ -133,20 +134,20 @@ def test_every_corner_at_both_supplies():
     every = bias_loop.points(CONFIG)
     assert len(every) == 14
     assert {vdd for _, vdd in every} == {0.9, 1.2}
-    corners = {corner["name"]: corner for corner, _ in every}
-    assert (corners["ss_hot"]["res"], corners["ss_hot"]["cap"]) == ("high", "high")
-    assert (corners["ff_cold"]["res"], corners["ff_cold"]["cap"]) == ("low", "low")
-    assert corners["tt_cold"]["temp"] == -40
+    corners = {corner.name: corner for corner, _ in every}
+    assert (corners["ss_hot"].res, corners["ss_hot"].cap) == ("high", "high")
+    assert (corners["ff_cold"].res, corners["ff_cold"].cap) == ("low", "low")
+    assert corners["tt_cold"].temp == -40
 
 
 def test_header_moves_resistors_and_capacitors_with_the_corner():
-    ss = {"name": "ss_hot", "process": "ss", "temp": 125.0, "res": "high", "cap": "high"}
+    ss = Corner("ss_hot", "ss", 125.0, "high", "high")
     lines = bias_loop.header(ss, 0.9)
     assert lines[0].endswith("sky130.lib.spice ss")
     assert lines[1].endswith("continuous/parameters_res_high.spice")
     assert lines[2].endswith("continuous/parameters_cap_high.spice")
     assert lines[3:] == [".temp 125", ".param vdd=0.9"]
-    tt = dict(ss, process="tt", temp=27.0, res="typ", cap="typ")
+    tt = Corner("tt", "tt", 27.0)
     assert len(bias_loop.header(tt, 1.2)) == 3
 
 
@@ -164,13 +165,13 @@ ROW = 'name = "bias_loop_phase"\nat = {vdd = [0.9, 1.2]}'
 
 def test_small_configuration_gives_its_points(tmp_path):
     every = bias_loop.points(write_config(tmp_path, CORNER, ROW))
-    assert [(corner["name"], vdd) for corner, vdd in every] == [("ss_hot", 0.9), ("ss_hot", 1.2)]
+    assert [(corner.name, vdd) for corner, vdd in every] == [("ss_hot", 0.9), ("ss_hot", 1.2)]
 
 
 @pytest.mark.parametrize("corner, row, message", [
-    (CORNER.replace('process = "ss"\n', ""), ROW, "bad entry"),
-    (CORNER.replace("temp = 125", 'temp = "hot"'), ROW, "bad entry"),
-    (CORNER.replace('res = "high"', 'res = "nom"'), ROW, "res is nom"),
+    (CORNER.replace('process = "ss"\n', ""), ROW, "gives no process"),
+    (CORNER.replace("temp = 125", 'temp = "hot"'), ROW, "'hot' is not a number"),
+    (CORNER.replace('res = "high"', 'res = "typ"'), ROW, "names res typ"),
     (CORNER, ROW.replace("bias_loop_phase", "other_row"), "0 rows"),
     (CORNER, 'name = "bias_loop_phase"', "no supply"),
     (CORNER, ROW.replace("[0.9, 1.2]", '["low"]'), "no supply"),

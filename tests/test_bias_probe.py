@@ -12,8 +12,7 @@ import tomllib
 import pytest
 
 from nyara.blocks import bias
-from nyara.checks.common import read_figures
-from nyara.checks.layout_effects import check_log, model_library, run_ngspice
+from nyara.ngspice import check_log, model_library, read_figures, run_ngspice
 from nyara.sizing import tables
 from nyara.sizing.detector import thermal_voltage
 

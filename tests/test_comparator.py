@@ -8,7 +8,7 @@ from collections import Counter
 import pytest
 
 from nyara.blocks import bias, comparator, detector
-from nyara.checks.common import CheckError
+from nyara.errors import CheckError
 
 from test_bias import SIZING
 

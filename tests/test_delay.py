@@ -7,10 +7,10 @@ from pathlib import Path
 import pytest
 
 from nyara.blocks import comparator, detector
-from nyara.checks.common import FIGURE, CheckError, parse_number, read_text
-from nyara.checks.layout_effects import check_log, model_library, run_ngspice
+from nyara.errors import CheckError, parse_number, read_text
+from nyara.ngspice import FIGURE, LIMITS, check_log, model_library, run_ngspice
 from nyara.sizing.operating import deck_head
-from nyara.sizing.report import LIMITS, delay_deck, read_corners, run_delay
+from nyara.sizing.report import delay_deck, run_delay, sizing_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "delay"
@@ -152,7 +152,7 @@ def test_detector_delays_agree_with_the_sizing_deck_at_tt(tmp_path):
     point. Its 5 fF of wiring on four nodes is taken out, because the schematic carries
     none. The two then agree within 15%, so a factor of 2 or swapped edges fail."""
     library = model_library()
-    corner = next(corner for corner in read_corners(LIMITS, library) if corner.name == "tt")
+    corner = next(corner for corner in sizing_corners(LIMITS, library) if corner.name == "tt")
     head = deck_head("tt", corner, library)[1:]
     netlist = detector.netlist()
     figures = run_bench(head, netlist, tmp_path / "bench")

@@ -9,8 +9,7 @@ from pathlib import Path
 import pytest
 
 from nyara.catalog import primitives
-from nyara.checks.common import read_figures
-from nyara.checks.layout_effects import check_log, model_library, run_ngspice
+from nyara.ngspice import check_log, model_library, read_figures, run_ngspice
 from nyara.primitives import diffusion_resistor as module
 from nyara.primitives.diffusion_resistor import DEVICE, diffusion_resistor
 

@@ -9,9 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nyara.checks.common import CheckError, read_figures
-from nyara.checks.layout_effects import check_log, model_library, run_ngspice
+from nyara.devices import kit_device
+from nyara.errors import CheckError
 from nyara.netlist import number
+from nyara.ngspice import Corner, check_log, model_library, read_corners, read_figures, run_ngspice
 from nyara.sizing import gmid, pelgrom, tables
 from nyara.sizing.tables import PelgromRow
 
@@ -62,7 +63,7 @@ def test_size_from_the_tables_against_an_operating_point(tmp_path):
     current = 8e-6
     point = tables.load(NFET, 1).lookup(15, "tt", 0.3)
     w = tables.width(NFET, 1, 15, current, "tt", 0.3)
-    kit = tables.kit_device(NFET)
+    kit = kit_device(NFET)
     deck = "\n".join([
         f"* table size of {kit.name} at gm/ID 15 and 8 uA",
         f".lib {model_library()} tt",
@@ -198,7 +199,7 @@ def test_missing_length_fails():
 def test_width_on_the_grid_by_hand():
     # 1.2 nA over 2.371e-10 A/um is 5.061 um
     assert tables.width(NFET, 1, 25, 1.2e-9, "tt", 0.3, CASES) == pytest.approx(5.06)
-    assert tables.kit_device(NFET).name == "sky130_fd_pr__nfet_01v8_lvt"
+    assert kit_device(NFET).name == "sky130_fd_pr__nfet_01v8_lvt"
 
 
 @pytest.mark.parametrize("current", [0, -1e-6, float("nan"), None])
@@ -245,25 +246,19 @@ def test_sweep_with_zero_current_fails():
         gmid.sweep_points(data, SWEPT, 0.3)
 
 
-def test_corners_read_from_the_locked_limits():
-    corners = gmid.read_corners(LIMITS)
-    assert [corner.name for corner in corners] == list(corner_temps())
+def test_locked_processes_are_kit_sections():
+    corners = read_corners(LIMITS)
+    assert gmid.check_processes(corners, model_library()) == corners
     assert {corner.process for corner in corners} == {"tt", "ss", "ff"}
 
 
-@pytest.mark.parametrize("name,message", [
-    ("limits_empty.toml", "holds no \\[\\[corner\\]\\] entries"),
-    ("limits_nokit.toml", "names process nokit, which is not a section of the kit library"),
-    ("limits_no_temp.toml", "corner tt gives no temp"),
-    ("no_such_limits.toml", "cannot read the limits file"),
-])
-def test_bad_limits_fail(name, message):
-    with pytest.raises(CheckError, match=message):
-        gmid.read_corners(CASES / name)
+def test_process_the_kit_lacks_fails():
+    with pytest.raises(CheckError, match="names process nokit, which is not a section of the kit"):
+        gmid.check_processes(read_corners(CASES / "limits_nokit.toml"), model_library())
 
 
 def test_large_table_drops_every_other_point(tmp_path, monkeypatch):
-    corner = gmid.Corner("tt", "tt", 27)
+    corner = Corner("tt", "tt", 27)
     vgs = gmid.vgs_points(0.0)
     rows = np.column_stack([vgs, np.full(len(vgs), 0.3), np.exp(20 * vgs) * 1e-12,
                             30 - 20 * vgs, np.full(len(vgs), 50), 0.04 + 0.3 * vgs])

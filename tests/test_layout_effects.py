@@ -9,7 +9,7 @@ import gdstk
 import pytest
 
 from nyara.checks import layout_effects as effects
-from nyara.checks.common import CheckError
+from nyara.errors import CheckError
 from nyara.geometry import Rect
 from nyara.primitives.diff_pair import diff_pair
 from nyara.primitives.mos import mos

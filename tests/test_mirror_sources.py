@@ -11,7 +11,7 @@ from layout_digest import merged_lines
 from nyara.catalog import primitives
 from nyara.checks import centroid
 from nyara.checks import layout_effects as effects
-from nyara.checks.common import CheckError
+from nyara.errors import CheckError
 from nyara.geometry import Rect
 from nyara.primitives.mirror_row import (centroid_order, diffusion_weights, finger_slots,
                                         mirror_row)

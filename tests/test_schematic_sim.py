@@ -4,8 +4,8 @@
 
 import pytest
 
-from nyara.checks.common import CheckError
-from nyara.checks.layout_effects import check_log, model_library, run_ngspice
+from nyara.errors import CheckError
+from nyara.ngspice import check_log, model_library, run_ngspice
 from nyara.primitives.diff_pair import diff_pair
 
 DECK = """\

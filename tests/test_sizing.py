@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nyara.checks.common import CheckError
-from nyara.checks.layout_effects import model_library
-from nyara.sizing import detector, gmid, operating, report
+from nyara.errors import CheckError
+from nyara.netlist import Geometry, diffusion
+from nyara.ngspice import Corner, model_library
+from nyara.sizing import detector, operating, report
 from nyara.sizing.detector import Budget, Point
 
 CASES = Path(__file__).resolve().parent / "cases" / "sizing"
@@ -124,11 +125,11 @@ def test_bias_probe_tolerance(hand, simulated, ok):
 
 def test_pelgrom_sigma_by_hand():
     rows = [detector_row("nfet_01v8_lvt", 1.0, 8.0), detector_row("nfet_01v8_lvt", 0.5, 7.5)]
-    geometry = operating.Geometry("MA", "nfet_01v8_lvt", 2.0, 1.0, 8)
+    geometry = Geometry("MA", "nfet_01v8_lvt", 2.0, 1.0, 8)
     # 8 mV um over the square root of 16 um2
     assert detector.pelgrom_sigma(rows, geometry) == pytest.approx(2.0)
     with pytest.raises(CheckError, match="no pfet_01v8_lvt"):
-        detector.pelgrom_sigma(rows, operating.Geometry("ML", "pfet_01v8_lvt", 2.5, 0.5, 8))
+        detector.pelgrom_sigma(rows, Geometry("ML", "pfet_01v8_lvt", 2.5, 0.5, 8))
 
 
 def detector_row(device, length, avt):
@@ -151,7 +152,7 @@ def test_bad_curve_file_fails(case, message):
 
 
 def test_current_outside_the_sweep_fails():
-    geometry = operating.Geometry("MN1", "nfet_01v8_lvt", 5.0, 2.0, 1)
+    geometry = Geometry("MN1", "nfet_01v8_lvt", 5.0, 2.0, 1)
     points = operating.sweep_points()
     values = {name: np.linspace(1e-12, 1e-4, len(points)) for name in operating.VECTORS}
     curves = operating.Curves(points, {"MN1": values}, {"MN1": 1e-12}, 1000.0)
@@ -162,8 +163,8 @@ def test_current_outside_the_sweep_fails():
 
 
 def test_two_geometries_with_one_name_fail():
-    geometry = operating.Geometry("MN1", "nfet_01v8_lvt", 5.0, 2.0, 1)
-    corner = gmid.Corner("tt", "tt", 27)
+    geometry = Geometry("MN1", "nfet_01v8_lvt", 5.0, 2.0, 1)
+    corner = Corner("tt", "tt", 27)
     with pytest.raises(CheckError, match="share an instance name"):
         operating.deck([geometry, geometry], corner, "kit.lib")
 
@@ -175,18 +176,18 @@ def test_two_geometries_with_one_name_fail():
                                            ("absent.toml", "cannot read")])
 def test_bad_limits_fail(case, message):
     with pytest.raises(CheckError, match=message):
-        report.read_corners(CASES / case, model_library())
+        report.sizing_corners(CASES / case, model_library())
 
 
 def test_diffusion_of_a_finger_by_hand():
     # four fingers share two drains and three sources, each one 0.29 um column
-    drain, drain_edge, source, source_edge = operating.diffusion(2.0, 4)
+    drain, drain_edge, source, source_edge = diffusion(2.0, 4)
     assert drain == pytest.approx(2 * 2.0 * 0.29 / 4)
     assert drain_edge == pytest.approx(2 * (2.0 + 0.58) / 4)
     assert source == pytest.approx(3 * 2.0 * 0.29 / 4)
     assert source_edge == pytest.approx(3 * (2.0 + 0.58) / 4)
     # one finger has one of each
-    assert operating.diffusion(1.0, 1)[0] == operating.diffusion(1.0, 1)[2] == \
+    assert diffusion(1.0, 1)[0] == diffusion(1.0, 1)[2] == \
         pytest.approx(0.29)
 
 
@@ -208,7 +209,7 @@ def test_delay_check_tolerance(hand, simulated, ok):
 @pytest.mark.parametrize("code, on", [(0, 0), (5, 5), (7, 7), (6, 6)])
 def test_trim_code_switches_on_its_units(code, on):
     geometries = detector.size()
-    corner = gmid.Corner("tt", "tt", 27)
+    corner = Corner("tt", "tt", 27)
     text = report.delay_deck(geometries, corner, 1.2, (code, 4), "kit.lib", 0.45, 0.2)
     high = {line.split()[1] for line in text.splitlines()
             if line.startswith("Vt1") and line.split()[3] == "1.2"}
@@ -219,7 +220,7 @@ def test_trim_code_switches_on_its_units(code, on):
 
 def test_second_bias_nmos_sits_above_its_well_in_the_curves():
     geometries = detector.size()
-    corner = gmid.Corner("tt", "tt", 27)
+    corner = Corner("tt", "tt", 27)
     text = operating.deck(list(geometries.values()), corner, "kit.lib")
     assert "XMN2 dn s 0 bmn2 " in text
     assert "VbMN2 bmn2 0 -0.05" in text

@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 from nyara.blocks import detector
-from nyara.checks.common import CheckError, read_figures
-from nyara.checks.layout_effects import check_log, model_library, run_ngspice
+from nyara.errors import CheckError
+from nyara.ngspice import check_log, model_library, read_figures, run_ngspice
 
 from test_bias import SIZING
 

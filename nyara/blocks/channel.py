@@ -29,6 +29,7 @@ class Slot:
     cell: Cell
     nets: dict
     gap: int = 2000         # from the cell before it in the row
+    devices: tuple = ()     # circuit instances it holds
 
 
 @dataclass

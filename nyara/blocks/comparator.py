@@ -7,8 +7,8 @@ import sys
 from pathlib import Path
 
 from nyara.blocks.bias import SIZING, read_devices
-from nyara.checks.common import CheckError
-from nyara.sizing.operating import finger_lines
+from nyara.errors import CheckError
+from nyara.netlist import finger_lines
 
 NAME = "droop_comparator"
 TRIMS = tuple(f"tail{tail}_trim{bit}" for tail in (1, 2) for bit in range(3))

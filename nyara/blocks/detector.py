@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from nyara.blocks import bias, comparator
-from nyara.checks.common import CheckError
+from nyara.errors import CheckError
 
 NAME = "droop_detector"
 PORTS = ("vin", "vss", "vreg", "vref_droop", "droop") + comparator.TRIMS

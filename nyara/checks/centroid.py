@@ -7,7 +7,7 @@ import sys
 from collections import defaultdict
 
 from nyara import catalog
-from nyara.checks.common import CheckError, read_text
+from nyara.errors import CheckError, read_text
 from nyara.geometry import GRID, Rect
 
 TOLERANCE = GRID              # nm, one grid step in x and in y

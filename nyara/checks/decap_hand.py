@@ -9,16 +9,16 @@ import re
 import sys
 from pathlib import Path
 
-from nyara.checks.common import (CheckError, catalogued, config_var, parse_number, read_config,
-                                 read_text)
+from nyara.checks.common import catalogued, config_var, read_config
+from nyara.errors import CheckError, parse_number, read_text
 from nyara.geometry import um
+from nyara.ngspice import SETTINGS
 from nyara.primitives.mim_decap import DEVICE
 
 TOLERANCE = 0.10
 ROW = "decap_density"
 UNIT = "fF/um2"
 HEADER = ["row", "where", "value", "unit", "netlist"]
-CAP_FILES = {"typical": "nom", "low": "low", "high": "high"}
 COMBINED = Path("sky130A", "libs.tech", "combined")
 
 # The model body as the kit writes it, with blanks and continuations removed.
@@ -66,9 +66,9 @@ def corner_factor(combined):
 
 def cap_parameters(combined, cap):
     """Area capacitance in F/um2 and plate growth in um for one cap setting."""
-    if cap not in CAP_FILES:
-        raise CheckError(f"cap setting '{cap}' is none of {', '.join(CAP_FILES)}")
-    name = f"parameters_cap_{CAP_FILES[cap]}.spice"
+    if cap not in SETTINGS:
+        raise CheckError(f"cap setting '{cap}' is none of {', '.join(SETTINGS)}")
+    name = f"parameters_cap_{cap}.spice"
     text = read_text(combined / "continuous" / name, "the kit's cap parameters")
     factor = corner_factor(combined)
     values = {}
@@ -90,7 +90,8 @@ def cap_parameters(combined, cap):
 
 def read_tile_config(path):
     config_vars, corners = read_config(path)
-    return config_var(config_vars, "decap_tile", path), corners
+    caps = {name: corner.cap for name, corner in corners.items()}
+    return config_var(config_vars, "decap_tile", path), caps
 
 
 def read_values(path):

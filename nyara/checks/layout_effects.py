@@ -3,10 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from collections import Counter, defaultdict
 from dataclasses import dataclass
@@ -15,9 +12,10 @@ from pathlib import Path
 import gdstk
 
 from nyara import catalog
-from nyara.checks.common import CheckError, parse_number, read_figures, read_text
+from nyara.errors import CheckError, parse_number, read_text
 from nyara.geometry import NM_PER_UM, Rect
 from nyara.netlist import KIT_PREFIX, instance_line, mos_instance
+from nyara.ngspice import check_log, model_library, read_figures, run_ngspice
 
 DIFF = (65, 20)
 POLY = (66, 20)
@@ -36,10 +34,7 @@ UNIT_CURRENT = 1e-6           # A, each mirror unit of two fingers
 SWEEP_MV = 100                # differential input, each side of zero
 STEP_MV = 0.05
 TEMPERATURE = 27
-TIMEOUT = 300                 # s, one ngspice run
 
-# ngspice reports errors and failed measurements without always exiting non-zero
-NGSPICE_ERROR = re.compile(r"^\s*error\b|failed!|aborted", re.IGNORECASE)
 SPICE_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?f?$",
                          re.IGNORECASE)
 SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
@@ -221,16 +216,6 @@ def selected(names=None):
 # Benches
 # ---------------------------------------------------------------------------
 
-def model_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CheckError("PDK_ROOT is not set, so the kit models cannot be found")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise CheckError(f"no kit model library at {path}")
-    return path
-
-
 def finger_lines(fingers, model, nets, source, body):
     """One kit instance for each finger, nf=1, with its own sa and sb."""
     lines = []
@@ -309,35 +294,6 @@ def mirror_deck(name, model, polarity, fingers, library):
             ".endc",
             ".end",
         ]) + "\n"
-
-
-def run_ngspice(deck, folder):
-    """Run one deck in batch mode in its own folder; returns the run log."""
-    if shutil.which("ngspice") is None:
-        raise CheckError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    log = folder / "run.log"
-    log.unlink(missing_ok=True)
-    (folder / "bench.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                              timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"ngspice in {folder} ran past {TIMEOUT} s") from None
-    log.write_text(done.stdout)
-    if done.returncode:
-        raise CheckError(f"ngspice in {folder} exited with {done.returncode}; see {log}")
-    return log
-
-
-def check_log(path):
-    """Refuse a run log that reports an ngspice error or a failed measurement."""
-    lines = read_text(path, "the ngspice run log").splitlines()
-    for line_number, line in enumerate(lines, start=1):
-        if NGSPICE_ERROR.search(line):
-            raise CheckError(f"{path}: line {line_number}: {line.strip()}")
 
 
 def pair_offset(path):

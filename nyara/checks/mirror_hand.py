@@ -6,7 +6,9 @@ import argparse
 import sys
 from collections import Counter
 
-from nyara.checks.common import CheckError, catalogued, config_var, read_config, read_figures
+from nyara.checks.common import catalogued, config_var, read_config
+from nyara.errors import CheckError
+from nyara.ngspice import read_figures
 
 TOLERANCE = 0.05              # of the drawn ratio; a swapped output is off by 2 or more
 AGREEMENT = 0.01              # percentage points between printed and recomputed error

@@ -5,9 +5,11 @@
 import math
 from dataclasses import dataclass, replace
 
-from nyara.checks.common import CheckError
+from nyara.blocks.bias import RESISTOR_SEGMENTS
+from nyara.errors import CheckError
 from nyara.geometry import GRID, NM_PER_UM
-from nyara.sizing.operating import Device, Geometry
+from nyara.netlist import Geometry
+from nyara.sizing.operating import Device
 
 # specification
 TRIP = 0.75                   # V, VREF_DROOP
@@ -87,7 +89,7 @@ class Targets:
     startup_stack: int = 20            # pull-up PMOS devices in series, gates at VSS
     startup_length: float = 16.0       # um, each of them 0.42 um wide; the models end at 20 um
     resistor_width: float = 0.5        # um
-    resistor_segments: int = 40        # drawn side by side; the body length splits evenly on grid
+    resistor_segments: int = RESISTOR_SEGMENTS
 
 
 # ---------------------------------------------------------------------------

@@ -7,21 +7,19 @@ import os
 import re
 import sys
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from nyara.checks.common import CheckError, parse_number, read_text
-from nyara.checks.layout_effects import check_log, model_library, run_ngspice
+from nyara.devices import kit_device
+from nyara.errors import CheckError, parse_number, read_text
 from nyara.netlist import number
+from nyara.ngspice import LIMITS, check_log, model_library, read_corners, run_ngspice
 from nyara.sizing import pelgrom
-from nyara.sizing.tables import (COLUMNS, GENERATOR, kit_device, length_text, read_table,
-                                 significant, table_name)
-
-LIMITS = Path("signoff/droop_detector.limits.toml")
+from nyara.sizing.tables import (COLUMNS, GENERATOR, length_text, read_table, significant,
+                                 table_name)
 
 WIDTH = 5.0                   # um, nf = 1
 VDS = (0.1, 0.3, 0.6)         # V; 0.6 V is VIN/2 at 1.2 V
@@ -51,17 +49,6 @@ SWEEPS = (
 )
 
 
-RES_SETTINGS = ("nom", "low", "high")
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float               # C
-    res: str = "nom"          # resistor setting: nom, low or high
-
-
 # ---------------------------------------------------------------------------
 # Corners
 # ---------------------------------------------------------------------------
@@ -71,35 +58,13 @@ def kit_sections(library):
     return set(re.findall(r"^\.lib\s+(\S+)\s*$", text, re.MULTILINE))
 
 
-def read_corners(path=LIMITS, library=None):
-    """Corners of the locked limits file, each process checked against the kit's sections."""
-    try:
-        limits = tomllib.loads(read_text(path, "the limits file"))
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{path}: {error}") from None
-    entries = limits.get("corner", [])
-    if not entries:
-        raise CheckError(f"{path} holds no [[corner]] entries")
-
-    sections = kit_sections(library or model_library())
-    corners = []
-    for entry in entries:
-        missing = [key for key in ("name", "process", "temp") if key not in entry]
-        if missing:
-            raise CheckError(f"{path}: corner {entry.get('name', '?')} gives no "
-                             f"{', '.join(missing)}")
-        if entry["process"] not in sections:
-            raise CheckError(f"{path}: corner {entry['name']} names process "
-                             f"{entry['process']}, which is not a section of the kit library")
-        temp = parse_number(str(entry["temp"]), f"{path}: corner {entry['name']} temp")
-        res = entry.get("res", "nom")
-        if res not in RES_SETTINGS:
-            raise CheckError(f"{path}: corner {entry['name']} names res {res}, which is not "
-                             f"one of {', '.join(RES_SETTINGS)}")
-        corners.append(Corner(entry["name"], entry["process"], temp, res))
-    names = [corner.name for corner in corners]
-    if len(set(names)) != len(names):
-        raise CheckError(f"{path} repeats a corner name")
+def check_processes(corners, library):
+    """Refuse a corner whose process is no section of the kit library."""
+    sections = kit_sections(library)
+    for corner in corners:
+        if corner.process not in sections:
+            raise CheckError(f"corner {corner.name} names process {corner.process}, which is "
+                             "not a section of the kit library")
     return corners
 
 
@@ -360,7 +325,7 @@ def main(argv=None):
 
     try:
         library = model_library()
-        corners = read_corners(args.limits, library)
+        corners = check_processes(read_corners(args.limits), library)
         if args.part in ("tables", "all"):
             make_tables(args, corners, library)
         if args.part in ("pelgrom", "all"):

@@ -8,35 +8,18 @@ from pathlib import Path
 
 import numpy as np
 
-from nyara.checks.common import CheckError, read_figures, read_text
-from nyara.checks.layout_effects import check_log, run_ngspice
-from nyara.geometry import NM_PER_UM
-from nyara.netlist import instance_line, mos_instance, number
-from nyara.sizing.tables import kit_device
+from nyara.blocks.bias import RESISTOR
+from nyara.devices import kit_device
+from nyara.errors import CheckError, read_text
+from nyara.netlist import finger_line, number
+from nyara.ngspice import check_log, corner_lines, read_figures, run_ngspice
 
 SWEEP_MAX = 1.2               # V, gate drive magnitude
 SWEEP_STEP = 0.005            # V
 NATIVE_SHIFT = 0.3            # V, the native's gate runs from -0.3 V
 VDS = 0.3                     # V, drain-source magnitude of every curve
-CONTACT = 0.29                # um, one contact column across a source or drain region
 VECTORS = ("id", "gm", "gds", "cgg", "capbd", "cgdo", "vdsat")
-RESISTOR = "sky130_fd_pr__res_generic_nd"
 RESISTOR_PROBE = (0.5, 100.0)  # um, W and L of the body whose resistance is printed
-RES_FILES = {"low": "parameters_res_low.spice", "high": "parameters_res_high.spice"}
-
-
-@dataclass(frozen=True)
-class Geometry:
-    key: str                  # instance name in the sizing file
-    device: str               # kit name without the prefix
-    finger: float             # um
-    length: float             # um
-    fingers: int
-    body: float = 0.0         # V, an nfet's source above its bulk in the curves
-
-    @property
-    def width(self):
-        return self.finger * self.fingers
 
 
 @dataclass(frozen=True)
@@ -51,36 +34,6 @@ class Curves:
     values: dict              # key -> {vector: array}
     leakage: dict             # key -> A
     ohm_per_um: float
-
-
-def diffusion(finger, fingers):
-    """Drain and source area (um2) and perimeter (um) of one finger, from the drawn row.
-
-    Neighbouring fingers share a region, one contact column wide, and drains sit
-    inside, so a row of n fingers has ceil(n/2) drains and floor(n/2) + 1 sources.
-    Returns (drain area, drain perimeter, source area, source perimeter).
-    """
-    drains = (fingers + 1) // 2
-    sources = fingers // 2 + 1
-    column = finger * CONTACT / fingers
-    edge = (finger + 2 * CONTACT) / fingers
-    return drains * column, drains * edge, sources * column, sources * edge
-
-
-def finger_line(name, nets, geometry):
-    """One finger of the geometry as a kit instance, nf = 1, with its share of diffusion.
-    The kit's model bins on W, so fingers are never merged into one instance."""
-    drain, drain_edge, source, source_edge = diffusion(geometry.finger, geometry.fingers)
-    kit = kit_device(geometry.device)
-    device = mos_instance(name, kit.name, nets.split(), round(geometry.finger * NM_PER_UM),
-                          round(geometry.length * NM_PER_UM), 1, ad=drain, pd=drain_edge,
-                          **{"as": source}, ps=source_edge)
-    return instance_line(device)
-
-
-def finger_lines(name, nets, geometry):
-    """Every finger of the geometry, named name0, name1 and so on."""
-    return [finger_line(f"{name}{k}", nets, geometry) for k in range(geometry.fingers)]
 
 
 def instance(geometry):
@@ -98,10 +51,7 @@ def instance(geometry):
 
 def deck_head(title, corner, library):
     """Title, process section, the corner's resistor setting and temperature."""
-    lines = [f"* {title}", f".lib {library} {corner.process}"]
-    if corner.res != "nom":
-        lines.append(f".include {Path(library).parent / 'continuous' / RES_FILES[corner.res]}")
-    return lines + [f".temp {corner.temp:g}", ""]
+    return [f"* {title}", *corner_lines(corner, library, parts=("res",)), ""]
 
 
 def vector(geometry, name):

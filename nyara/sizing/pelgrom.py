@@ -8,11 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from nyara.checks.common import CheckError, parse_number, read_text
-from nyara.checks.layout_effects import check_log, run_ngspice
+from nyara.devices import kit_device
+from nyara.errors import CheckError, parse_number, read_text
 from nyara.netlist import number
-from nyara.sizing.tables import (GENERATOR, PELGROM_COLUMNS, PelgromRow, kit_device,
-                                 length_text, load, short_name, significant)
+from nyara.ngspice import check_log, run_ngspice
+from nyara.sizing.tables import (GENERATOR, PELGROM_COLUMNS, PelgromRow, length_text, load,
+                                 short_name, significant)
 
 CORNER = "tt"
 GM_ID = 15                    # 1/V, bias of both devices, from the tables

@@ -1,0 +1,3 @@
+# hand-made limits file cut inside a corner table
+[[corner]]
+name    = "tt
