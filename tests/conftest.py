@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from nyara import catalog
-from nyara.checks.layout_effects import check_log, model_library, run_ngspice
+from nyara.ngspice import check_log, model_library, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from nyara.blocks import detector
-from nyara.checks.common import CheckError, read_figures
+from nyara.errors import CheckError
+from nyara.ngspice import read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLLOWS = "v(vreg) < 0.75 ? 1 : 0"

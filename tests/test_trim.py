@@ -7,7 +7,8 @@ import tomllib
 import pytest
 
 from nyara.blocks import detector
-from nyara.checks.common import CheckError, read_figures
+from nyara.errors import CheckError
+from nyara.ngspice import read_figures
 
 from test_bias import SIZING
 
