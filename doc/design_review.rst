@@ -465,7 +465,10 @@ and says so.
      - high
      - The slot net maps are derived from the block's netlist description,
        with a test that every slot terminal names a net of that description.
-     - Not built at e77dddb (the structure repair).
+     - Built in the structure repair: nyara.blocks.bias writes the netlist
+       from one circuit table and derives every slot's nets from it, and
+       tests/test_bias_circuit.py refuses a slot terminal on a net outside the
+       table and a device placed twice or not at all.
    * - R20
      - The aggressor's clean margin had no named corner, because "the worst
        corner of the row" is undefined when no corner toggles.
@@ -637,9 +640,12 @@ and says so.
        is that of the locked list of open items, and the run that made it is
        not recorded in the repository.
      - medium
-     - Not fixed at e77dddb.
-     - nyara:draws:diffusion_resistor stays in signoff/pending. The three
-       signed-off sizes have even widths in 5 nm steps.
+     - Fixed in the structure repair: the mcons of a strip of an odd count of
+       5 nm steps are snapped to the grid line left of its centre.
+     - tests/test_diffusion_resistor.py builds both calls of the finding and
+       100 draws of its own (seed 20261223), and
+       diffres_w0p715_l24p425_s4_d1 and diffres_w0p525_l2p1_s1_d0 are signed
+       off in signoff/primitives.toml.
    * - S1
      - The first hand bias current of the sizing code, which took every drain
        at 0.3 V and left out MN2's body effect, was 40% above a simulation of

@@ -128,7 +128,7 @@ never committed.
 
 | Path | Contents |
 |---|---|
-| nyara/ | the library core: layers, rules, geometry, cells, routing, netlist writer, catalogue and build |
+| nyara/ | the library core: errors, the ngspice runner and corner table, layers, rules, geometry, cells, routing, netlist writer, catalogue and build |
 | nyara/primitives/ | one module per primitive family |
 | nyara/blocks/ | the bias cell, comparator, detector, deep n-well tub and routing channel |
 | nyara/checks/ | the own checks and the bias loop probe |

@@ -17,7 +17,7 @@ signoff/primitives.toml.
 | mirror row | nyara.primitives.mirror_row | 6, two of them with separate sources |
 | MiM decap tile | nyara.primitives.mim_decap | 2 tiles and a 2 x 2 array |
 | header switch | nyara.primitives.header_switch | 4 segments and a row of four |
-| diffusion resistor | nyara.primitives.diffusion_resistor | 3 sizes (section 8) |
+| diffusion resistor | nyara.primitives.diffusion_resistor | 5 sizes (section 8) |
 | deep n-well tub | nyara.blocks.tub | 1 example block of three mos cells |
 
 Every call returns a nyara.Cell, whose write_views writes the GDS, the SPICE
@@ -357,13 +357,18 @@ segments, but short segments are dominated by their ends, and the 3 x 2.1 um
 cell gave 3.07 kOhm against 1.80 kOhm by hand.
 
 The signed-off sizes are listed below. In `make all` at e77dddb, DRC, LVS and
-extraction (parasitics "rc") passed on each of them.
+extraction (parasitics "rc") passed on the first three of them, and
+`signoff run signoff/primitives.toml` at 5fc4699 passed all five. The last two
+have segment widths of an odd number of 5 nm steps, where no grid line runs
+down the strip's centre, so their mcons sit 2.5 nm left of it.
 
 | Cell | Segments | Width x body length (um) | Dummies a side |
 |---|---|---|---|
 | diffres_w0p5_l50p5_s8_d1 | 8 | 0.5 x 50.5 | 1 |
 | diffres_w0p42_l2p1_s3_d2 | 3 | 0.42 x 2.1 | 2 |
 | diffres_w1p0_l10p0_s1_d0 | 1 | 1.0 x 10 | 0 |
+| diffres_w0p715_l24p425_s4_d1 | 4 | 0.715 x 24.425 | 1 |
+| diffres_w0p525_l2p1_s1_d0 | 1 | 0.525 x 2.1 | 0 |
 
 The first size is the bias resistor's length before the bias cell's layout,
 which now draws 40 segments of 0.5 x 10.275 um (the Droop Detector datasheet,
@@ -564,7 +569,7 @@ one figure. The figures of `make all` at e77dddb are listed below.
 
 | Corner | Cap setting | Capacitance (fF) | Density (fF/um2) |
 |---|---|---|---|
-| tt, tt_cold, tt_hot | typical | 140.09 | 1.793 |
+| tt, tt_cold, tt_hot | nom | 140.09 | 1.793 |
 | ss_cold, ss_hot | high | 158.84 | 2.033 |
 | ff_cold, ff_hot | low | 122.74 | 1.571 |
 
@@ -628,7 +633,8 @@ e77dddb are given below, in fF.
 The table gives the median time to draw a cell and write its three views, over
 7 runs, from `taskset -c 6 make bench` at e77dddb on one core of an eight-core
 machine that other jobs shared. The bias cell constant_gm_bias took 526.6 ms in
-the same run.
+the same run. The two odd-width resistor sizes were catalogued after that run,
+and their generation time is not measured.
 
 | Cell | Milliseconds |
 |---|---|
