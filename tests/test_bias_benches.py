@@ -4,7 +4,8 @@
 
 import pytest
 
-from nyara.checks.common import CheckError, read_figures
+from nyara.errors import CheckError
+from nyara.ngspice import read_figures
 
 VDD = 0.9
 
