@@ -9,7 +9,7 @@ BUILD    := build
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views picture bias detector bias-loop-probe signoff checks decap-hand mirror-hand centroid layout-effects test pytest bench clean gmid sizing bias-probe
+.PHONY: all views picture bias detector bias-loop-probe signoff checks decap-hand mirror-hand centroid layout-effects rejection-cross test pytest bench clean gmid sizing bias-probe
 
 # views, then signoff, then the own checks on that run
 all: signoff
@@ -57,13 +57,14 @@ signoff: views
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# own checks on the last sign-off run of signoff/primitives.toml, without starting one;
-# a check stops when a file of that run is missing
+# own checks on the last sign-off runs, without starting one; a check stops when a file
+# of that run is missing
 PRIMITIVES_RUN := $(BUILD)/signoff/primitives
+DETECTOR_RUN   := $(BUILD)/signoff/droop_detector
 signoff-run     = @for path in $(1); do test -e $$path || \
                     { echo "$@: $$path is missing; run make signoff first"; exit 1; }; done
 
-checks: decap-hand mirror-hand centroid layout-effects
+checks: decap-hand mirror-hand centroid layout-effects rejection-cross
 
 decap-hand: $(VENV)/.done
 	$(call signoff-run,$(PRIMITIVES_RUN)/spec/values.csv)
@@ -84,6 +85,15 @@ layout-effects: $(VENV)/.done
 	$(call signoff-run,$(BUILD)/gds $(PRIMITIVES_RUN)/netlists)
 	$(PY) -m nyara.checks.layout_effects --gds $(BUILD)/gds \
 	  --netlists $(PRIMITIVES_RUN)/netlists --run $(BUILD)/checks/layout_effects
+
+# the small-signal trip slope at ss_cold and 0.9 V against the stepped secant from 0.90 V
+# to 0.91 V at the same corner
+REJECTION_AC   := $(DETECTOR_RUN)/spec/rejection_ac/ss_cold_vdd_0.9/run.log
+REJECTION_STEP := $(DETECTOR_RUN)/spec/rejection_step/ss_cold/run.log
+
+rejection-cross: $(VENV)/.done
+	$(call signoff-run,$(REJECTION_AC) $(REJECTION_STEP))
+	$(PY) -m nyara.checks.rejection_cross --ac $(REJECTION_AC) --step $(REJECTION_STEP)
 
 pytest: $(VENV)/.done
 	$(PY) -m pytest -q

@@ -6,7 +6,9 @@ import math
 
 import pytest
 
-from nyara.checks.common import CheckError, read_figures
+from nyara.checks import rejection_cross
+from nyara.errors import CheckError
+from nyara.ngspice import read_figures
 
 AC_FIGURES = ["dc_db", "at_10mhz_db", "trip_slope", "servo_pm_deg"]
 STEP_FIGURES = ["dc_db", "worst_shift_mv", "worst_step_v", "trip_090_mv", "trip_120_mv"]
@@ -137,3 +139,57 @@ def test_garbled_figure_fails(tmp_path):
     log.write_text("dc_db = -4O.0\n")
     with pytest.raises(CheckError):
         read_figures(log, ["dc_db"])
+
+
+# ---------------------------------------------------------------------------
+# Cross-check of the two benches
+# ---------------------------------------------------------------------------
+
+def write_logs(folder, ac, step):
+    ac_log, step_log = folder / "ac.log", folder / "step.log"
+    ac_log.write_text(f"servo_pm_deg = 90\ntrip_slope = {ac}\n")
+    step_log.write_text(f"dc_db = -53\nlocal_slope = {step}\n")
+    return ["--ac", str(ac_log), "--step", str(step_log)]
+
+
+@pytest.mark.parametrize("ac, step", [(0.004, 0.004), (-0.002, -0.002)])
+def test_cross_passes_equal_slopes_of_either_sign(tmp_path, ac, step):
+    assert rejection_cross.main(write_logs(tmp_path, ac, step)) == 0
+
+
+@pytest.mark.parametrize("decibels_apart", [0.99, -0.99])
+def test_cross_passes_just_inside_one_decibel(tmp_path, decibels_apart):
+    step = 0.004
+    ac = step * 10 ** (decibels_apart / 20)
+    assert rejection_cross.compare(ac, step) == pytest.approx(decibels_apart)
+    assert rejection_cross.main(write_logs(tmp_path, ac, step)) == 0
+
+
+@pytest.mark.parametrize("decibels_apart", [1.01, -1.01, 6.02])
+def test_cross_fails_just_past_one_decibel_in_both_orders(tmp_path, decibels_apart):
+    step = 0.004
+    ac = step * 10 ** (decibels_apart / 20)
+    assert rejection_cross.main(write_logs(tmp_path, ac, step)) == 1
+    assert rejection_cross.main(write_logs(tmp_path, step, ac)) == 1
+
+
+@pytest.mark.parametrize("ac, step", [(0.004, -0.004), (-0.004, 0.004), (0.0, 0.004),
+                                      (0.004, 0.0)])
+def test_cross_fails_a_swapped_sign_or_a_zero(tmp_path, ac, step):
+    assert rejection_cross.main(write_logs(tmp_path, ac, step)) == 1
+
+
+def test_cross_fails_a_missing_log(tmp_path):
+    assert rejection_cross.main(["--ac", str(tmp_path / "none.log"),
+                                 "--step", str(tmp_path / "none.log")]) == 1
+
+
+def test_cross_fails_a_log_without_the_figure(tmp_path):
+    arguments = write_logs(tmp_path, 0.004, 0.004)
+    (tmp_path / "step.log").write_text("rejection_step: no trip point near 0.9 V\n")
+    assert rejection_cross.main(arguments) == 1
+
+
+def test_cross_fails_a_garbled_figure(tmp_path):
+    arguments = write_logs(tmp_path, "0.00x4", 0.004)
+    assert rejection_cross.main(arguments) == 1
