@@ -398,8 +398,12 @@ and says so.
      - rejection_ac takes both gains at DROOP minus VIN/2 (-35.6 dB at worst
        in a sketch). The aggressor's drivers swing between the board's rails,
        the harsher case.
-     - Not built yet (step 7: the rejection benches; step 8: the aggressor
-       bench).
+     - benches/rejection_ac.sp takes both gains at DROOP minus VIN/2 with a
+       DC servo holding DROOP at VIN/2. On the schematic it gave -42.06 dB at
+       worst (ff_hot, 0.9 V), with the stepped rejection -42.87 dB at worst
+       (ff_hot), in `signoff run signoff/droop_detector.toml` of the rejection
+       benches' commit (the Droop Detector datasheet, section 4.3). The
+       aggressor bench is not built yet (step 8).
    * - R14
      - The delay rows hold on the schematic only because it has no wiring.
        With 5 fF on x, y, z and DROOP the benches gave 10.97 ns droop and
@@ -458,7 +462,12 @@ and says so.
      - The signed .ac ratio at ss_cold and 0.9 V is compared with a signed
        secant of the trip point between 0.90 V and 0.91 V at the same corner,
        within 1 dB.
-     - Not built yet (step 7: the rejection benches).
+     - nyara.checks.rejection_cross (`make rejection-cross`, in `make checks`)
+       compares the signed slope of rejection_ac at ss_cold and 0.9 V with the
+       signed secant of rejection_step, within 1 dB and of the same sign, with
+       tests just past 1 dB in both orders and of a swapped sign. On the
+       schematic the two were 0.0040 and 0.0036, 0.94 dB apart, because the
+       slope falls by a fifth between 0.90 V and 0.91 V at that corner.
    * - R19
      - A block netlist derived from its placed slots would put a wrong net
        into both views, and LVS would pass it.

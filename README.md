@@ -84,9 +84,9 @@ seconds of each check, not of each bench.
 
 ## 2 Make Targets
 
-Every step is a make target. The own checks read the last sign-off run in
-build/signoff/primitives and stop with a message when one of its files is
-missing. Only `signoff`, `all` and `test` start signoff. The targets are
+Every step is a make target. The own checks read the last sign-off runs in
+build/signoff/primitives and build/signoff/droop_detector and stop with a
+message when one of their files is missing. Only `signoff`, `all` and `test` start signoff. The targets are
 listed below.
 
 | Target | Does |
@@ -100,11 +100,12 @@ listed below.
 | `make detector` | the whole detector's netlist, build/spice/droop_detector.spice, from sizing/detector.toml |
 | `make picture` | the bias cell's floorplan picture, doc/images/constant_gm_bias.png, drawn by KLayout after `make views` |
 | `make signoff` | `make views`, then `signoff run` on every configuration in signoff/ |
-| `make checks` | the four own checks below |
+| `make checks` | the five own checks below |
 | `make decap-hand` | the decap bench's density against the kit's area formula by hand |
 | `make mirror-hand` | the mirror bench's output currents against the drawn finger counts |
 | `make centroid` | the gate centroids of every catalogued pair and mirror row |
 | `make layout-effects` | diffusion stress from the drawn GDS and extracted pair wiring capacitance |
+| `make rejection-cross` | the small-signal trip slope at ss_cold and 0.9 V against the stepped secant, from the last detector run |
 | `make bench` | the generation time of every catalogued cell, median of 7 runs |
 | `make gmid` | the gm/ID tables and the Pelgrom file under sizing/, with their plots in doc/ |
 | `make sizing` | the sizing file sizing/detector.toml and the sizing report doc/sizing.md |

@@ -295,3 +295,48 @@ The trims therefore cannot null the offset (the Droop Detector Design Review
 Cases, case R7). They trade delay against current. The committed trim bench
 does not print the shift, because the search at 16 codes cost minutes a run
 under signoff.
+
+### 4.3 Supply Rejection
+
+Two benches measure how far the trip point moves with VIN. rejection_ac holds
+the comparator at its trip point with a DC servo on VREG, whose error
+DROOP - VIN/2 reaches VREG through 1 GH into 1 Ohm, so the loop is closed in
+the operating point and open at every frequency a figure is taken at. It then
+takes the gain from VIN and the gain from VREG, both to DROOP - VIN/2, at 10 Hz
+and 10 MHz, and prints their ratio in dB. The servo's loop gain is taken by a
+voltage injection between the servo and VREG, and no figure is printed unless
+DROOP lies within 1 mV of VIN/2, VREG lies inside 0.70 V to 0.80 V, the bias
+loop conducts, the servo's loop is negative feedback, and its phase margin is
+45 degrees or more. On the detector it was 90 degrees at every corner.
+rejection_step finds the trip point with the shared 14-halving search at VIN of
+0.9 V, 1.0 V, 1.1 V and 1.2 V and prints the largest shift over its VIN change
+among the six pairs, with a shift under the search's 6.1 uV resolution counted
+as that resolution. It also searches 0.90 V and 0.91 V again in a 4 mV window
+about the 0.9 V trip point and prints the signed secant between them.
+
+The worst figures on the schematic are listed below, from
+`signoff run signoff/droop_detector.toml` at the commit that added the
+benches.
+
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| rejection_dc_ac | -42.06 dB | ff_hot, 0.9 V | at most -30 dB |
+| rejection_dc_step | -42.87 dB (0.72 mV over 0.1 V) | ff_hot | at most -30 dB |
+| rejection_10mhz (stretch) | -35.18 dB | ss_cold, 0.9 V | at most -20 dB |
+
+The trip point rises with VIN at every corner. The two methods are compared at
+ss_cold and 0.9 V by `make rejection-cross`, which asks for the same sign and
+1 dB or less between the .ac slope and the secant. They were 0.0040 and 0.0036,
+0.94 dB apart, because the slope itself falls by a fifth between 0.90 V and
+0.91 V at that corner (0.0045 at 0.895 V and 0.0032 at 0.91 V in servo
+operating points run by hand from the bench's deck, not a make target). The
+margin to 1 dB is therefore thin, and a design whose slope bends more sharply
+near 0.9 V can fail the comparison without either bench being wrong.
+
+The shorted-cascode fault joins drain and source of both bias natives. On the
+schematic it leaves the stepped rejection met at -43.31 dB (ff_hot), against
+-42.87 dB without it, because both tails mirror the same bias and the trip
+point is set by current and width ratios. Its entry on rejection_dc_step
+therefore cannot catch the patch, and stands in signoff/pending with that
+figure. The entry native_cascode_shorted_saturation catches the same patch on
+bias_saturation.
