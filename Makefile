@@ -9,7 +9,7 @@ BUILD    := build
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views picture bias detector bias-loop-probe signoff checks decap-hand mirror-hand centroid layout-effects rejection-cross test pytest bench clean gmid sizing bias-probe
+.PHONY: all views picture bias detector bias-loop-probe signoff checks decap-hand mirror-hand centroid layout-effects rejection-cross aggressor-margin test pytest bench clean gmid sizing bias-probe
 
 # views, then signoff, then the own checks on that run
 all: signoff
@@ -113,6 +113,15 @@ BIAS_PROBES  ?= $(BUILD)/probes
 
 bias-probe: bias
 	$(PY) -m nyara.checks.bias_op --netlist $(BIAS_NETLIST) --out $(BIAS_PROBES)
+
+# smallest clean VREG margin under the aggressor at tt and ff_hot, 1.2 V, codes 4/4 and
+# 7/7, outside sign-off; MARGIN_NETLIST points it at any netlist of droop_detector
+MARGIN_NETLIST ?= $(BUILD)/spice/droop_detector.spice
+MARGIN_JOBS    ?= 4
+
+aggressor-margin: detector
+	$(PY) -m nyara.checks.aggressor_margin --netlist $(MARGIN_NETLIST) \
+	  --out $(BUILD)/probes/aggressor_margin --jobs $(MARGIN_JOBS)
 
 clean:
 	rm -rf $(BUILD)

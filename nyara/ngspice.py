@@ -15,7 +15,6 @@ from nyara.errors import CheckError, parse_number, read_text
 
 LIMITS = Path("signoff/droop_detector.limits.toml")
 SETTINGS = ("nom", "low", "high")     # resistor and capacitor settings, as the kit names its files
-TIMEOUT = 300                         # s, one ngspice run
 ONE_THREAD = "set num_threads=1"
 
 # ngspice reports errors and failed measurements without always exiting non-zero
@@ -107,12 +106,10 @@ def run_ngspice(deck, folder, spiceinit=()):
     init = [ONE_THREAD] + [line for line in spiceinit if line != ONE_THREAD]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     (folder / "bench.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                              timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"ngspice in {folder} ran past {TIMEOUT} s") from None
+    # Runs are bounded by their analyses and search counts, not by a time limit,
+    # which a slower machine would trip on a good run.
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(done.stdout)
     if done.returncode:
         raise CheckError(f"ngspice in {folder} exited with {done.returncode}; see {log}")
