@@ -115,13 +115,15 @@ bias-probe: bias
 	$(PY) -m nyara.checks.bias_op --netlist $(BIAS_NETLIST) --out $(BIAS_PROBES)
 
 # smallest clean VREG margin under the aggressor at tt and ff_hot, 1.2 V, codes 4/4 and
-# 7/7, outside sign-off; MARGIN_NETLIST points it at any netlist of droop_detector
+# 7/7, outside sign-off; MARGIN_NETLIST points it at any netlist of droop_detector, and
+# MARGIN_STEPS sets the halvings
 MARGIN_NETLIST ?= $(BUILD)/spice/droop_detector.spice
 MARGIN_JOBS    ?= 4
+MARGIN_STEPS   ?= 5
 
 aggressor-margin: detector
 	$(PY) -m nyara.checks.aggressor_margin --netlist $(MARGIN_NETLIST) \
-	  --out $(BUILD)/probes/aggressor_margin --jobs $(MARGIN_JOBS)
+	  --out $(BUILD)/probes/aggressor_margin --jobs $(MARGIN_JOBS) --halvings $(MARGIN_STEPS)
 
 clean:
 	rm -rf $(BUILD)

@@ -54,18 +54,20 @@ def main(argv=None):
                         help="netlist holding the subcircuit droop_detector")
     parser.add_argument("--out", default="build/probes/aggressor_margin")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--halvings", type=int, default=HALVINGS)
     args = parser.parse_args(argv)
 
     try:
         corners = {corner.name: corner for corner in read_corners()}
         cases = [(corners[name], vdd, (code1, code2)) for name, vdd, code1, code2 in CASES]
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            results = list(pool.map(lambda case: measure(*case, args.netlist, args.out), cases))
+            results = list(pool.map(lambda case: measure(*case, args.netlist, args.out,
+                                                         halvings=args.halvings), cases))
     except CheckError as error:
         print(f"aggressor-margin: FAIL: {error}", file=sys.stderr)
         return 1
 
-    print(f"aggressor-margin: {args.netlist}, {HALVINGS} halvings between 0 mV and 30 mV")
+    print(f"aggressor-margin: {args.netlist}, {args.halvings} halvings between 0 mV and 30 mV")
     print(f"{'corner':<8}{'vdd':>5}{'codes':>7}{'trip (mV)':>11}{'margin (mV)':>13}")
     for (corner, vdd, codes), figures in zip(cases, results):
         print(f"{corner.name:<8}{vdd:>5g}{codes[0]:>5}/{codes[1]}{figures['trip_mv']:>11.3f}"
