@@ -23,10 +23,9 @@ make          # views in build/, signoff run of every configuration, own checks
 make test     # pytest, then make
 ```
 
-In the CI run recorded in commit f1dadd7 (the commit it ran on is not
-recorded), `make test` took 1340 s on two cores of a clean clone, 281 s of it
-in pytest, so `make` alone takes about 18 minutes. Section 1.3 gives the steps
-of the CI run named there.
+In the CI run of section 1.3 (`bash .ci/run` at 34aed08), `make test` took
+1253 s on two cores of a clean clone, 192 s of it in pytest, so `make` alone
+takes about 18 minutes.
 
 The project needs `signoff`, the installed sign-off command, which judges
 every layout and figure (`signoff help`). The last line of each run is its
@@ -66,21 +65,34 @@ The locked limits signoff/*.limits.toml are copies of ../shared/lock, and
 ### 1.3 CI Time
 
 CI runs on a clean clone with an empty HOME, pinned to two of the machine's
-eight cores by taskset. The table gives the steps of one CI run, the one
-recorded in commit f1dadd7 (the commit it ran on is not recorded). That run
-recorded no time for the steps marked "not recorded", and signoff prints the
-seconds of each check, not of each bench.
+eight cores by taskset. The table gives the steps of one CI run, `bash .ci/run`
+at 34aed08, which passed. signoff prints the seconds of each check, and runs
+some checks side by side, so the checks' seconds of one configuration do not
+add up to its run.
 
 | Step | Seconds |
 |---|---|
-| .venv and packages | not recorded |
-| pytest, 728 tests | 281 |
-| views | not recorded |
-| signoff run signoff/droop_detector.toml, spec check | 955 |
-| signoff run signoff/droop_detector.toml, other checks and faults | not recorded |
-| signoff run signoff/primitives.toml | not recorded |
-| own checks | not recorded |
-| `make test`, whole | 1340 |
+| .venv and packages | 17 |
+| pytest, 768 tests | 192 |
+| signoff run signoff/droop_detector.toml, spec check | 938 |
+| signoff run signoff/droop_detector.toml, drc, lvs, pex and faults | 18 |
+| signoff run signoff/primitives.toml, longest check (pex) | 27 |
+| `make test`, whole | 1253 |
+
+The spec check's time is spent in the benches below, each the sum of its runs'
+seconds read from the run folders' file times, on one core each, so half of it
+passes on two cores.
+
+| Bench | Runs | Core seconds |
+|---|---|---|
+| trim (with trim_monotonic_mc) | 94 | 738 |
+| trip (offset rows, 40 samples) | 320 | 514 |
+| delay | 56 | 232 |
+| startup | 14 | 196 |
+| bias_startup | 14 | 125 |
+| quiescent | 14 | 19 |
+| bias | 21 | 13 |
+| bias_loop | 14 | 7 |
 
 ## 2 Make Targets
 
