@@ -403,7 +403,9 @@ and says so.
        worst (ff_hot, 0.9 V), with the stepped rejection -42.87 dB at worst
        (ff_hot), in `signoff run signoff/droop_detector.toml` of the rejection
        benches' commit (the Droop Detector datasheet, section 4.3). The
-       aggressor bench is not built yet (step 8).
+       aggressor bench drives its inverters between the board's rails and
+       counted no toggle at any corner or supply on the schematic (section
+       4.4 of the same datasheet).
    * - R14
      - The delay rows hold on the schematic only because it has no wiring.
        With 5 fF on x, y, z and DROOP the benches gave 10.97 ns droop and
@@ -451,9 +453,11 @@ and says so.
      - The rejection and aggressor benches are built before the redesign, every
        attempt is judged on them, and the bias benches load vbn and vcas with
        a stand-in for the comparator's gates from the sizing file.
-     - Not built yet (steps 7, 8 and 8b). The bias benches in
-       signoff/droop_detector.toml at e77dddb still run the cell without the
-       stand-in load.
+     - The rejection benches (step 7) and the aggressor bench (step 8) are
+       built and run in every signoff run of signoff/droop_detector.toml, and
+       `make aggressor-margin` runs the margin search on any netlist. The bias
+       benches still run the cell without the stand-in load, which is part of
+       the redesign (step 8b).
    * - R18
      - Both rejection figures are dB magnitudes, so a cross-check between them
        cannot show a swapped sign, and on a good design they differ by 6 dB or
@@ -484,7 +488,10 @@ and says so.
      - medium
      - The smallest clean margin is found at tt and ff_hot at 1.2 V, at codes
        4 and 4 and at 7 and 7, with no figure when 30 mV already toggles.
-     - Not built yet (step 8: the aggressor bench).
+     - `make aggressor-margin` halves the margin between 0 mV and 30 mV at
+       those four points. With 8 halvings on the schematic the smallest clean
+       margin was 0.12 mV at tt and 0.23 mV at ff_hot, at both code pairs (the
+       Droop Detector datasheet, section 4.4).
    * - 1
      - The aggressor bench counted DROOP toggles only after 100 ns of
        settling, so a DROOP that rose during settling and stayed high counted
@@ -492,7 +499,11 @@ and says so.
      - high
      - The count starts at the first aggressor edge, and a DROOP above VIN/2
        at any time in the window counts as at least one toggle.
-     - Not built yet (step 8: the aggressor bench).
+     - benches/lib/toggles.sp counts each sample inside the window, both ends
+       included, at which DROOP is above VIN/2 and was not at the sample
+       before. tests/test_aggressor.py holds stand-ins high only at the
+       window's first sample (1), gone 10 ps before it (0), once in the middle
+       (1), twice (2), rising at the last sample (1) and never (0).
    * - 2
      - The start-up bench compared the VIN current only with its own final
        value, so a bias loop resting at a hundredth of its current passed.

@@ -122,10 +122,11 @@ listed below.
 | `make gmid` | the gm/ID tables and the Pelgrom file under sizing/, with their plots in doc/ |
 | `make sizing` | the sizing file sizing/detector.toml and the sizing report doc/sizing.md |
 | `make bias-probe` | the bias cell's operating point on its schematic at every corner and supply |
+| `make aggressor-margin` | the smallest clean VREG margin under the aggressor at tt and ff_hot, 1.2 V, codes 4/4 and 7/7, on any netlist (MARGIN_NETLIST, MARGIN_STEPS) |
 | `make bias-loop-probe` | the bias cell's loop margin on a copy opened at the follower's gate |
 | `make clean` | removes build/ |
 
-`make gmid`, `make sizing`, `make bench` and the two probes are not part of
+`make gmid`, `make sizing`, `make bench` and the three probes are not part of
 CI. Their committed outputs are read by the tests. `make -n TARGET` shows the
 commands of a target without running them.
 

@@ -340,3 +340,64 @@ point is set by current and width ratios. Its entry on rejection_dc_step
 therefore cannot catch the patch, and stands in signoff/pending with that
 figure. The entry native_cascode_shorted_saturation catches the same patch on
 bias_saturation.
+
+### 4.4 False Trips Under the Aggressor
+
+The aggressor bench places 16 sky130_fd_sc_hd__inv_4 cells, from the kit's
+standard-cell netlist, on the detector's own vin and vss, each loaded with
+20 fF and driven by a 100 MHz square wave with 50 ps edges that swings between
+the board's rails through 1 Ohm. The local rails reach the board's supply and
+ground through 1 nH and 1 Ohm each, with 20 pF between them for the
+surrounding grid, so the drivers' gate charge returns through the package. The
+local ground is the simulator's node 0 and the board's ground a node of its
+own, to which VREG and VREF_DROOP are referred, so that the trim pins sit on
+the local rails. The bench finds the trip point with the shared search while
+the aggressor rests, sets VREG 30 mV above it, and runs 300 ns from the
+operating point. Every sample in the window from the first aggressor edge at
+1 ns to 301 ns, both ends included, at which DROOP is above VIN/2 and was not
+at the sample before counts one toggle.
+
+The figures on the schematic below are from
+`signoff sim signoff/droop_detector.toml aggressor --schematic` at 9a51407, the
+same deck and corners as the signoff run. The false_trip row counted no toggle
+at any corner or supply.
+
+| Corner | VIN (V) | Toggles | vin - vss (mV pp) | vss against board (mV pp) |
+|---|---|---|---|---|
+| tt | 0.9 | 0 | 2.6 | 181.6 |
+| tt | 1.2 | 0 | 25.5 | 265.8 |
+| tt_cold | 1.2 | 0 | 17.4 | 254.8 |
+| tt_hot | 1.2 | 0 | 30.0 | 308.9 |
+| ss_cold | 0.9 | 0 | 0.9 | 177.4 |
+| ss_hot | 1.2 | 0 | 27.5 | 287.9 |
+| ff_cold | 1.2 | 0 | 24.6 | 263.9 |
+| ff_hot | 0.9 | 0 | 17.9 | 210.0 |
+| ff_hot | 1.2 | 0 | 31.3 | 333.9 |
+
+The rows left out (tt_cold, tt_hot, ss_hot and ff_cold at 0.9 V, ss_cold at
+1.2 V) lie inside the range of those shown. The whole local grid moves against
+the board's ground by up to 334 mV, while the detector's own supply moves by
+31 mV at most, and VREG and VREF_DROOP move together against the local rails,
+so the pair sees the bounce mostly as common mode.
+
+`make aggressor-margin` halves VREG's margin above the trip point between
+0 mV, taken as toggling, and 30 mV, which must be clean, at tt and ff_hot at
+1.2 V with both trims at 4 and at 7, and prints the smallest clean margin. It
+runs on any netlist of droop_detector (MARGIN_NETLIST), so the redesign and the
+extracted netlist can be compared with the schematic. Its corners are written
+by the project's own corner lines, which put the trip point at ff_hot 0.09 mV
+above signoff's. With 8 halvings (MARGIN_STEPS=8, a step of 0.117 mV) at
+99abd0d the results on the schematic were as below.
+
+| Corner, VIN | Codes | Trip point (mV) | Smallest clean margin (mV) |
+|---|---|---|---|
+| tt, 1.2 V | 4 and 4 | 749.679 | 0.117 |
+| tt, 1.2 V | 7 and 7 | 749.661 | 0.117 |
+| ff_hot, 1.2 V | 4 and 4 | 750.553 | 0.234 |
+| ff_hot, 1.2 V | 7 and 7 | 750.471 | 0.234 |
+
+At tt the first step was already clean, so the margin there is 0.117 mV or
+less. The 30 mV of the row is therefore more than a hundred times the margin
+the aggressor needs on the schematic. The probe's search is compared with a
+stand-in whose DROOP pulses only while VREG lies less than a set margin above
+its trip point, and finds that margin within one step (tests/test_aggressor.py).
