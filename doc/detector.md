@@ -366,16 +366,20 @@ at any corner or supply.
 |---|---|---|---|---|
 | tt | 0.9 | 0 | 2.6 | 181.6 |
 | tt | 1.2 | 0 | 25.5 | 265.8 |
+| tt_cold | 0.9 | 0 | 1.4 | 178.8 |
 | tt_cold | 1.2 | 0 | 17.4 | 254.8 |
+| tt_hot | 0.9 | 0 | 13.1 | 201.4 |
 | tt_hot | 1.2 | 0 | 30.0 | 308.9 |
 | ss_cold | 0.9 | 0 | 0.9 | 177.4 |
+| ss_cold | 1.2 | 0 | 7.7 | 249.5 |
+| ss_hot | 0.9 | 0 | 5.6 | 192.0 |
 | ss_hot | 1.2 | 0 | 27.5 | 287.9 |
+| ff_cold | 0.9 | 0 | 2.0 | 177.0 |
 | ff_cold | 1.2 | 0 | 24.6 | 263.9 |
 | ff_hot | 0.9 | 0 | 17.9 | 210.0 |
 | ff_hot | 1.2 | 0 | 31.3 | 333.9 |
 
-The rows left out (tt_cold, tt_hot, ss_hot and ff_cold at 0.9 V, ss_cold at
-1.2 V) lie inside the range of those shown. The whole local grid moves against
+The whole local grid moves against
 the board's ground by up to 334 mV, while the detector's own supply moves by
 31 mV at most, and VREG and VREF_DROOP move together against the local rails,
 so the pair sees the bounce mostly as common mode.
