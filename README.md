@@ -23,9 +23,9 @@ make          # views in build/, signoff run of every configuration, own checks
 make test     # pytest, then make
 ```
 
-In the CI run of section 1.3 (`bash .ci/run` at 34aed08), `make test` took
-1253 s on two cores of a clean clone, 192 s of it in pytest, so `make` alone
-takes about 18 minutes.
+In the CI run of section 1.3 (`bash .ci/run` at cf07913), `make test` took
+2234 s on two cores of a clean clone, 245 s of it in pytest, so `make` alone
+takes about 33 minutes.
 
 The project needs `signoff`, the installed sign-off command, which judges
 every layout and figure (`signoff help`). The last line of each run is its
@@ -66,33 +66,37 @@ The locked limits signoff/*.limits.toml are copies of ../shared/lock, and
 
 CI runs on a clean clone with an empty HOME, pinned to two of the machine's
 eight cores by taskset. The table gives the steps of one CI run, `bash .ci/run`
-at 34aed08, which passed. signoff prints the seconds of each check, and runs
-some checks side by side, so the checks' seconds of one configuration do not
-add up to its run.
+at cf07913, which passed in 37 minutes. signoff prints the seconds of each
+check, and runs some checks side by side, so the checks' seconds of one
+configuration do not add up to its run.
 
 | Step | Seconds |
 |---|---|
-| .venv and packages | 17 |
-| pytest, 768 tests | 192 |
-| signoff run signoff/droop_detector.toml, spec check | 938 |
-| signoff run signoff/droop_detector.toml, drc, lvs, pex and faults | 18 |
-| signoff run signoff/primitives.toml, longest check (pex) | 27 |
-| `make test`, whole | 1253 |
+| .venv and packages | 25 |
+| pytest, 812 tests | 245 |
+| signoff run signoff/droop_detector.toml, spec check | 1736 |
+| signoff run signoff/droop_detector.toml, faults (two entries) | 124 |
+| signoff run signoff/droop_detector.toml, drc, lvs and pex | 11 |
+| signoff run signoff/primitives.toml, longest check (faults) | 27 |
+| `make test`, whole | 2234 |
 
 The spec check's time is spent in the benches below, each the sum of its runs'
-seconds read from the run folders' file times, on one core each, so half of it
-passes on two cores.
+seconds read from the run folders' file times, on one core each, so about half
+of it passes on two cores.
 
 | Bench | Runs | Core seconds |
 |---|---|---|
-| trim (with trim_monotonic_mc) | 94 | 738 |
-| trip (offset rows, 40 samples) | 320 | 514 |
-| delay | 56 | 232 |
-| startup | 14 | 196 |
+| aggressor | 14 | 1321 |
+| trim (with trim_monotonic_mc) | 94 | 775 |
+| trip (offset rows, 40 samples) | 320 | 589 |
+| delay | 56 | 262 |
+| startup | 14 | 199 |
 | bias_startup | 14 | 125 |
-| quiescent | 14 | 19 |
+| rejection_ac | 14 | 79 |
+| rejection_step | 7 | 40 |
+| quiescent | 14 | 24 |
 | bias | 21 | 13 |
-| bias_loop | 14 | 7 |
+| bias_loop | 14 | 8 |
 
 ## 2 Make Targets
 
