@@ -17,7 +17,7 @@ detector's ports, in subcircuit order, are listed below.
 | vss | ground | ground |
 | vreg | input | regulated node being watched |
 | vref_droop | input | droop reference, 750 mV |
-| droop | output | high (VIN) while VREG is below the trip point |
+| droop | output | high (VIN) while VREG is below the trip point; the delays hold with 100 fF of load |
 | tail1_trim0 to tail1_trim2 | input | first tail's code, bit 0 first, VIN levels |
 | tail2_trim0 to tail2_trim2 | input | second tail's code, bit 0 first, VIN levels |
 
@@ -239,10 +239,10 @@ bench takes the larger VIN current of the two output states. The trip bench
 finds the trip point by 14 halvings of 0.70 V to 0.80 V on operating points and
 interpolates, and the offset rows run it over 40 mismatch samples. The delay
 bench measures its own trip point first, then steps VREG from 875 mV to 50 mV
-below it and back to 50 mV above, with 100 ps edges. The table below gives the
-worst figures of `make all` at e77dddb on the schematic, beside those of the
-sizing report (section 2.2), which count 5 fF of wiring on four nodes that the
-schematic does not have.
+below it and back to 50 mV above, with 100 ps edges and 100 fF on DROOP. The
+table below gives the worst figures of `make all` at e77dddb on the schematic,
+beside those of the sizing report (section 2.2), which count 5 fF of wiring on
+four nodes that the schematic does not have.
 
 | Row | Schematic, worst | Where | Sizing report | Limit |
 |---|---|---|---|---|
@@ -252,6 +252,12 @@ schematic does not have.
 | offset_3sigma | -13.46 mV | tt_hot, 0.9 V, 40 samples | 14.3 mV (ff_hot, 0.9 V) | within 15 mV |
 | offset_3sigma_nominal | -11.94 mV | tt, 1.2 V, 40 samples | | within 15 mV |
 | startup | ok = 1, settled by 17.9 us | tt_hot, 0.9 V | | ok = 1 |
+
+Outside the locked corners the quiescent current misses 20 uA at ss_hot with
+the resistors and capacitors at their low corner, the release delay misses
+10 ns at ff_hot and 1.2 V with them at their high corner (codes 0 and 0), and
+at sf, -40 C and 0.9 V the droop delay, the DC rejection and the offset miss
+their rows. Each stands in signoff/pending.
 
 Every figure lies within 30% of the sizing report's. The release edge differs
 most (18% faster on the schematic) because the 5 fF on the second-stage output
